@@ -1,0 +1,71 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MODULATOR := $(PYTHON) model/modulator.py
+STREAMS := build/streams/tone20k.txt build/streams/tone1k.txt build/streams/step.txt \
+           build/streams/code24.txt build/streams/code15.txt
+
+.PHONY: all setup streams rtl tone check test signoff clean
+
+all: tone
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# STREAMS
+streams: $(STREAMS)
+
+build/streams:
+	mkdir -p $@
+
+build/streams/tone20k.txt: model/modulator.py | build/streams
+	$(MODULATOR) --tone 0 20e3 --cycles 110 --out $@
+
+build/streams/tone1k.txt: model/modulator.py | build/streams
+	$(MODULATOR) --tone 0 1e3 --cycles 30 --out $@
+
+build/streams/step.txt: model/modulator.py | build/streams
+	$(MODULATOR) --step 0 30 10 --cycles 40 --out $@
+
+build/streams/code24.txt: model/modulator.py | build/streams
+	$(MODULATOR) --code 24 --cycles 22 --out $@
+
+build/streams/code15.txt: model/modulator.py | build/streams
+	$(MODULATOR) --code 15 --cycles 150 --out $@
+
+# SEQUENCER
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQUENCER := build/sequencer/sequencer.vvp build/sequencer/sequencer_syn.sp
+
+rtl: $(SEQUENCER)
+
+build/sequencer/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/sequencer
+	iverilog -g2012 -s sequencer -o $@ rtl/sequencer.sv \
+	  $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v
+
+build/sequencer/sequencer_syn.json: rtl/sequencer.sv rtl/synth.tcl
+	mkdir -p build/sequencer
+	yosys -q -c rtl/synth.tcl -l build/sequencer/synth.log
+
+build/sequencer/sequencer_syn.sp: build/sequencer/sequencer_syn.json rtl/sequencer_spice.py
+	$(PYTHON) rtl/sequencer_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
+
+# RUNS
+tone: setup streams rtl
+	$(SIGNOFF) sim signoff/recsdac.toml tone --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: streams rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $${JOBS:-$$(nproc)} || exit 1; \
+	done
+
+check: streams rtl test signoff
+
+clean:
+	rm -rf build

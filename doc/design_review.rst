@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by hand
+(headroom, range, settling, stability and start-up at the worst corner, the sequencer's state
+sequences and the CPU cost of the longest run) and reported only faults they could show with a
+failing case. The table below keeps each fault with its fix and with the run that now covers it.
+No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - First hold after a code step from 0 to 30 at ss, 125 C. Each side moves about 30 pC in one P2
+       (19 pC into C2, 10 pC into C3). With 2.0 mA in the OTA the slew current per side is 0.5 mA, and
+       the 77 ns of an even P2 leaves 0.2 to 0.5 % error. P3 also opened onto a slewing output.
+     - serious
+     - Uneven phases: P1 of 30 to 40 ns, P2 of about 120 ns, t_dg of 40 to 55 ns and a track window of
+       at least 65 ns. OTA at 2.4 mA (0.6 mA per side), op-amps cut to 0.3 mA each.
+     - ``step`` bench, row ``settle``, at every corner (schematic now, extracted once the core is drawn)
+   * - 2
+     - Offset budget summed wrong: the planned sigmas give 4.9 mV at 3 sigma, and the excursion row
+       starts from 0 V differential, so offset alone filled the 5 mV.
+     - serious
+     - OTA and every op-amp input pair at 0.35 mV sigma (about 400 um2 devices), 2.85 mV at 3 sigma,
+       2 mV left for the release.
+     - ``wake`` bench, row ``wake_excursion_mismatch`` (5 fixed-seed mismatch samples at tt)
+   * - 3
+     - The output common mode rises 1.5 V through two separate filter sections. A 1 % mismatch of their
+       time constants gives up to 8 mV differential during wake-up.
+     - serious
+     - OUTP and OUTN are joined by a switch while hold_cm is high. Filter resistors are at least 4 um
+       wide.
+     - ``wake`` bench, rows ``wake_excursion`` and ``wake_excursion_mismatch``
+   * - 4
+     - A wake-up bench driven by the modulator's idle stream keeps 1.3 to 2.8 mV rms of shaped noise
+       after the four-period average, so a correct circuit never settles within 1 mV. The filter pole
+       range was also misstated.
+     - moderate
+     - The wake bench uses constant code 15 with DWA, and wake_us is the last exit from the 1 mV band.
+       Pole range corrected to 251 to 761 kHz.
+     - ``wake`` bench, rows ``wake_time`` and ``wake_excursion`` at every corner
+   * - 5
+     - Power-down current at ff, 125 C, 3.6 V. Toggling D through 30 level shifters costs 15 to 20 uA,
+       sequencer flops clocking in OFF add about 1.8 uA, and a co-simulated sequencer shows none of
+       the logic's current.
+     - serious
+     - Level shifters with an enable on their VDDD side, the internal clock parked in P1, only the EN
+       synchroniser clocked in OFF (kit clock gate), and a pd bench that toggles D and runs the
+       synthesised sequencer as kit-cell SPICE.
+     - ``pd`` bench, row ``pd_current`` at ff_hot
+   * - 6
+     - IBIAS followed EN at once while the sequencer saw EN two clocks later, so bias vanished while
+       the hold was tracking. A short EN pulse ran into RUN with EN already low.
+     - serious
+     - New output BIAS_REQ drives the SoC's reference. WAKE leaves to SLEEP when EN is seen low, READY
+       is RUN and EN seen, SLEEP returns to WAKE. CLK runs for 16 clocks after EN falls.
+     - ``wake`` bench (OFF, WAKE and RUN on transistors with the co-simulated sequencer); the
+       sequencer's self-checking bench with short EN pulses is still to come
+   * - 7
+     - hold_cm and P3 were both on during WAKE and SLEEP, so the OTA output was tied to VCM through the
+       gate and the hold switch, and C3 did not sit at VCM.
+     - moderate
+     - clkgen keeps P3 low while hold_cm is high, and the sequencer changes its outputs at CLK rising.
+     - ``wake`` bench, row ``wake_excursion``
+   * - 8
+     - Two planted faults would go unseen. C3 of 0.6 pF adds about 10 uV in band, under the 30 uV row.
+       A gate on P2 is missed if the glitch is read only from P3's rise.
+     - moderate
+     - glitch_mv is read from every P2 rise to the next P3 rise. The C3 fault becomes the unit slip of
+       6f for 6p (about 100 uV in band).
+     - fault ``gate_on_p2`` against ``glitch_deglitched``; the C3 fault comes with the model
+   * - 9
+     - CI time closed only at an assumed 25 s of CPU per simulated microsecond with ten 12-minute runs.
+     - moderate
+     - The wake run is 24 us with EN at 0.5 us. The whole-chain cost is recorded at ss_cold and each
+       bench's ``minutes`` is set from it.
+     - cost figure in the README, CI wall time in the landing record
+   * - 10
+     - No locked corner joins VDDD at 1.08 V with VDDA at 3.6 V at sf and -40 C, the level shifters'
+       hardest case.
+     - moderate
+     - Added to the crossing runs made before the corners are closed.
+     - crossing runs (not made yet, listed in signoff/pending)

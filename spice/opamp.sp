@@ -1,0 +1,69 @@
+.subckt opamp inp inn out ib en enb vdda vss
+
+* BIAS FROM THE IB SINK
+xmb0 ib ib vdda vdda sg13_hv_pmos w=20u l=4u ; 10 uA reference diode, 0.3 V overdrive for headroom
+xmb1 nbias ib vdda vdda sg13_hv_pmos w=20u l=4u ; one reference unit feeds the NMOS diode
+xmb2 nbias nbias vss vss sg13_hv_nmos w=12u l=12u ; 10 uA NMOS reference unit, long to cut the flicker of its copies
+xmb3 ncasc ib vdda vdda sg13_hv_pmos w=10u l=4u ; half unit, 5 uA
+xmb4 ncasc ncasc vss vss sg13_hv_nmos w=1u l=8u ; weak diode sets the NMOS cascode one overdrive above the sources
+xmb5 pcasc nbias vss vss sg13_hv_nmos w=6u l=12u ; half unit, 5 uA
+xmb6 pcasc pcasc vdda vdda sg13_hv_pmos w=2u l=5u ; weak diode sets the PMOS cascode one overdrive below the mirror
+
+* CLASS-AB REFERENCE STACKS
+xmb7 pstack pstack vdda vdda sg13_hv_pmos w=3u l=0.5u ; replica of the output PMOS at 1/36 of its quiescent current
+xmb8 pclass pclass pstack pstack sg13_hv_pmos w=10u l=1u ; replica of the PMOS class-AB device
+xmb9 pclass nbias vss vss sg13_hv_nmos w=6u l=12u ; half unit, 5 uA
+xmb10 nclass ib vdda vdda sg13_hv_pmos w=10u l=4u ; half unit, 5 uA
+xmb11 nclass nclass nstack vss sg13_hv_nmos w=3u l=1u ; replica of the NMOS class-AB device
+xmb12 nstack nstack vss vss sg13_hv_nmos w=1u l=0.5u ; replica of the output NMOS at 1/36 of its quiescent current
+
+* INPUT PAIRS
+xm0 ptail ib vdda vdda sg13_hv_pmos w=40u l=4u ; two units, 20 uA tail
+xm1 nfold1 inn ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
+xm2 nfold2 inp ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
+xm3 ntail nbias vss vss sg13_hv_nmos w=24u l=12u ; two units, 20 uA tail
+xm4 pfold1 inn ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
+xm5 pfold2 inp ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
+
+* SUMMING CIRCUIT
+xm6 pfold1 mirror vdda vdda sg13_hv_pmos w=40u l=4u ; up to 30 uA with the PMOS pair off, still saturated at 0.45 V
+xm7 pfold2 mirror vdda vdda sg13_hv_pmos w=40u l=4u ; matches xm6
+xm8 mirror pcasc pfold1 vdda sg13_hv_pmos w=20u l=1u ; cascode, low saturation voltage leaves room for the output gate
+xm9 pgate pcasc pfold2 vdda sg13_hv_pmos w=20u l=1u ; cascode, low saturation voltage leaves room for the output gate
+xm10 nfold1 nbias vss vss sg13_hv_nmos w=24u l=12u ; two units, 20 uA; flicker referred to the input falls with 1/L2
+xm11 nfold2 nbias vss vss sg13_hv_nmos w=24u l=12u ; matches xm10
+xm12 bottom ncasc nfold1 vss sg13_hv_nmos w=4u l=1u ; cascode, 10 uA
+xm13 ngate ncasc nfold2 vss sg13_hv_nmos w=4u l=1u ; cascode, 10 uA
+xm14 mirror nclass bottom vss sg13_hv_nmos w=6u l=1u ; floating source, twice the class-AB NMOS for the whole branch
+
+* CLASS-AB CONTROL
+xm15 ngate pclass pgate pgate sg13_hv_pmos w=10u l=1u ; matches its replica xmb8
+xm16 pgate nclass ngate vss sg13_hv_nmos w=3u l=1u ; matches its replica xmb11
+
+* OUTPUT STAGE
+xm17 out pgate vdda vdda sg13_hv_pmos w=108u l=0.5u ng=12 ; 170 uA quiescent at a gate drive that leaves the cascode saturated
+xm18 out ngate vss vss sg13_hv_nmos w=36u l=0.5u ng=4 ; 170 uA quiescent at a gate drive that leaves the cascode saturated
+xc1 pgate out cap_cmim w=40u l=40u ; 2.4 pF Miller, 6 MHz unity gain with both pairs on
+xc2 ngate out cap_cmim w=40u l=40u ; 2.4 pF Miller, 6 MHz unity gain with both pairs on
+
+* ENABLE
+xme0 ib en vdda vdda sg13_hv_pmos w=1u l=0.4u ; off-state clamp, no speed needed
+xme1 pcasc en vdda vdda sg13_hv_pmos w=1u l=0.4u ; off-state clamp, no speed needed
+xme2 mirror en vdda vdda sg13_hv_pmos w=1u l=0.4u ; off-state clamp, no speed needed
+xme3 pgate en vdda vdda sg13_hv_pmos w=1u l=0.4u ; off-state clamp, no speed needed
+xme4 pclass en vdda vdda sg13_hv_pmos w=1u l=0.4u ; off-state clamp, no speed needed
+xme5 nbias enb vss vss sg13_hv_nmos w=1u l=0.45u ; off-state clamp, no speed needed
+xme6 ncasc enb vss vss sg13_hv_nmos w=1u l=0.45u ; off-state clamp, no speed needed
+xme7 ngate enb vss vss sg13_hv_nmos w=1u l=0.45u ; off-state clamp, no speed needed
+xme8 nclass enb vss vss sg13_hv_nmos w=1u l=0.45u ; off-state clamp, no speed needed
+xme9 out enb vss vss sg13_hv_nmos w=1u l=0.45u ; parks the output at VSS so the filter wakes from a known state
+
+* WIRE LOADS
+xw0 ptail vss cparasitic c=20f
+xw1 ntail vss cparasitic c=20f
+xw2 pfold2 vss cparasitic c=10f
+xw3 nfold2 vss cparasitic c=10f
+xw4 pgate vss cparasitic c=15f
+xw5 ngate vss cparasitic c=15f
+xw6 out vss cparasitic c=20f
+.ends opamp

@@ -1,0 +1,22 @@
+.subckt th holdp holdn folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss
+
+* HOLD CAPACITORS
+xc3p holdp vss cap_cmim w=63.2u l=63.2u ; 6 pF, 1.5 fF/um2
+xc3n holdn vss cap_cmim w=63.2u l=63.2u ; 6 pF, 1.5 fF/um2
+
+* HOLD AT VCM
+xmhpn holdp hcm vcm vss sg13_hv_nmos w=1u l=0.45u ; settles 6 pF within the wake-up wait, small injection
+xmhpp holdp hcmb vcm vdda sg13_hv_pmos w=2u l=0.4u ; settles 6 pF within the wake-up wait, small injection
+xmhnn holdn hcm vcm vss sg13_hv_nmos w=1u l=0.45u ; settles 6 pF within the wake-up wait, small injection
+xmhnp holdn hcmb vcm vdda sg13_hv_pmos w=2u l=0.4u ; settles 6 pF within the wake-up wait, small injection
+
+* FOLLOWERS
+xfp holdp folp folp ib_fol1 ben benb vdda vss opamp
+xfn holdn foln foln ib_fol2 ben benb vdda vss opamp
+
+* WIRE LOADS
+xwp holdp vss cparasitic c=50f
+xwn holdn vss cparasitic c=50f
+xwfp folp vss cparasitic c=50f
+xwfn foln vss cparasitic c=50f
+.ends th
