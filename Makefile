@@ -26,7 +26,7 @@ build/streams/tone1k.txt: model/modulator.py | build/streams
 	$(MODULATOR) --tone 0 1e3 --cycles 30 --out $@
 
 build/streams/step.txt: model/modulator.py | build/streams
-	$(MODULATOR) --step 0 30 10 --cycles 40 --out $@
+	$(MODULATOR) --step 0 30 10 --cycles 48 --out $@
 
 build/streams/code24.txt: model/modulator.py | build/streams
 	$(MODULATOR) --code 24 --cycles 22 --out $@

@@ -5,12 +5,12 @@ recsdac step: code 0, then code 30 from the 11th clock
 .include benches/dut.inc
 .model stream d_source(input_file="$ROOT/build/streams/step.txt")
 
-.tran 1n 6u 0 2n uic
+.tran 1n 7.5u 0 2n uic
 .control
 save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3)
 run
 let output = v(outp) - v(outn)
-meas tran fullscale_v avg output from=5.35u to=6u
+meas tran fullscale_v avg output from=6.85u to=7.5u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3)

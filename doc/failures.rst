@@ -40,6 +40,25 @@ Op-amp, track-and-hold and filter
   switch to even that out. The op-amp outputs now park at VSS in power-down, and the filter's middle
   and input nodes are joined too while hold_cm is high.
 
+Bias, level shifters, clock generator and sequencer
+---------------------------------------------------
+
+- **Level-shifter leakage at ff_hot.** Thin-oxide devices on the VDDD side leaked about 16 nA a
+  shifter (0.53 uA for 34), and a longer channel leaked more. The VDDD side now uses thick-oxide
+  devices, about 0.2 nA a shifter.
+- **Co-simulated sequencer counted 32 clocks instead of 64.** With in_low below in_high the
+  adc_bridge passes an unknown state while CLK crosses, and the Verilog model takes 0, x, 1 as two
+  rising edges. in_low now equals in_high.
+- **No operating point for clkgen in power-down.** IBIAS, the delay mirror gates and a ramp node
+  were nearly floating. The delay mirrors are parked by PMOS at VDDA, IBIAS is grounded by an NMOS
+  while ben is low, the P3 ramp lost its series switch and the shifter gating lost its series stack.
+- **P3 only 58 ns wide at ss_hot.** The fixed delays of the non-overlap chain add to t_p1 and t_dg
+  and grow when hot. The slow stages were shortened and the nominal delays lowered.
+- **t_dg 9 ns short** after the ramp's series switch was removed, since its turn-on had been part of
+  the delay. The P3 ramp capacitor was retuned to 254 fF.
+- **Repeated port name in the synthesised sequencer.** Yosys merged the bias_req and clk_en flops.
+  Kit buffer cells now drive every output, as the macro needs anyway.
+
 Whole chain and benches
 -----------------------
 
@@ -53,5 +72,36 @@ Whole chain and benches
 - **Modulator noise not shaped (40 dB in band).** The error feedback had the wrong sign, which gives
   1 + 2z^-1 - z^-2 instead of (1 - z^-1)^2. The sign is fixed, and a test now requires more than
   100 dB of in-band SNDR for a full-scale tone.
+- **Whole-chain runs three to seven times slower than planned.** XSPICE devices in a deck make
+  ngspice cut trtol from 7 to 1, and the level shifters, units and phase drivers add about 1,100
+  time points a clock. ``xtrtol=7`` restores the usual tolerance. Looser reltol or trtol, rshunt
+  and local reference decoupling were tried and each ended in 'timestep too small' at VREFP, so
+  reltol stays at 1e-4 and the cost is recorded in the README.
+- **Power and power-down figures missing.** A ``.meas`` on a ``par()`` expression needs vectors
+  that the deck's ``save`` line had dropped. The figures are now computed in ``.control`` from the
+  saved currents.
+- **Noise row missed at ss_hot and ff_hot (47 and 53 uV).** The OTA's in-band term came from the
+  transfer state frozen for ``.noise``, where the summing nodes integrate the switches' leakage shot
+  noise on C2 with only a 1 Gohm DC path. The real summing node is reset in every clock. The
+  in-band OTA term is now taken in the reset state and scaled by the transfer noise gain
+  (C2 + 30 Cu) / C2, which gives 22 and 23 uV there.
+- **Full-scale output read 1.578 V at ss_cold.** The step run had been cut to 6 us to save CPU,
+  which left the filter (poles at 251 kHz there) only 3.4 us between the step and the averaging
+  window. The run is now 7.5 us and the window starts 5 us after the step (1.650 V at ss_cold).
 - **Sallen-Key loop margin read a turn off.** The section's capacitive feed-forward makes the
   unwrapped phase step by a full turn, so the loops bench reduces the phase at crossover to one turn.
+
+Open
+----
+
+- **First hold after a full-scale step 0.17 to 0.19 % short** at tt, ss_cold and ss_hot in the whole
+  chain (0.025 % at ff_hot), against 0.0013 to 0.020 % for the SC-DAC and core alone with ideal
+  phases. The whole-chain holds also show a 13 to 15 mV bump two clocks after each large change
+  (hold release, code step), which the block bench does not. The cause is not found yet; the real
+  phase drivers, the bias block and the follower load are what differs between the two benches.
+  The row stays in signoff/pending.
+- **Settled differential offset up to 7.2 mV** in the five mismatch samples of the wake bench at tt,
+  against the 2.85 mV (3 sigma) of the offset budget, so wake_excursion_mismatch reads 9.26 mV. The
+  share of each amplifier is not measured yet.
+- **Power-down current 2.34 uA at ff_hot**, of which 2.08 uA is VDDD. The synthesised sequencer's
+  thin-oxide kit cells leak about 2 uA at 125 C, against a VDDD allocation of 0.6 uA.

@@ -23,7 +23,22 @@ Oversampling Audio DAC" (Park et al.), whose deglitching period it adopts.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 by
+`signoff run signoff/recsdac.toml` in the CI run of this revision, at the corners the locked limits
+name (tt, ss_cold, ss_hot, ff_hot). The worst corner is given. Rows marked open are listed in
+`signoff/pending` with their reason.
+
+| Row | Limit | Worst figure | Corner | State |
+|---|---|---|---|---|
+ROWS
+
+Not run yet: the Python model (model_sndr, model_noise), the sequencer's self-checking bench and
+reset test, its OpenROAD flow, the core layout and its extraction, and the crossing runs outside the
+locked corners. Each is listed in `signoff/pending`.
+
+## Simulation cost
+
+COST
 
 ## Use
 
