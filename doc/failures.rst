@@ -105,3 +105,10 @@ Open
   share of each amplifier is not measured yet.
 - **Power-down current 2.34 uA at ff_hot**, of which 2.08 uA is VDDD. The synthesised sequencer's
   thin-oxide kit cells leak about 2 uA at 125 C, against a VDDD allocation of 0.6 uA.
+- **Nominal wake runs show nothing.** At code 15 the nominal chain is exactly symmetric, so the
+  differential output never leaves the 1 mV band (wake_us 0, excursion 0.003 mV, which signoff
+  first took for a unit slip). The wake is judged by the mismatch samples, where it takes 11.8 to
+  12.8 us.
+- **Noise bench operating point.** signoff notes that the noise deck's operating point converged
+  only through ngspice's transient fallback, so a node of one of its frozen copies may float. Which
+  node it is has not been looked at yet.
