@@ -19,19 +19,19 @@ streams: $(STREAMS)
 build/streams:
 	mkdir -p $@
 
-build/streams/tone20k.txt: model/modulator.py | build/streams
+build/streams/tone20k.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --tone 0 20e3 --cycles 110 --out $@
 
-build/streams/tone1k.txt: model/modulator.py | build/streams
+build/streams/tone1k.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --tone 0 1e3 --cycles 30 --out $@
 
-build/streams/step.txt: model/modulator.py | build/streams
+build/streams/step.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --step 0 30 10 --cycles 48 --out $@
 
-build/streams/code24.txt: model/modulator.py | build/streams
+build/streams/code24.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --code 24 --cycles 22 --out $@
 
-build/streams/code15.txt: model/modulator.py | build/streams
+build/streams/code15.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --code 15 --cycles 150 --out $@
 
 # SEQUENCER
