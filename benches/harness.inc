@@ -1,3 +1,7 @@
+* SOLVER
+* KLU factors the whole chain's matrix in a quarter of Sparse's time, with the same waves.
+.option klu
+
 * SUPPLIES
 * Supplies and references ramp up from zero, so the runs start with uic and need no operating point.
 vdda vdda 0 pwl(0 0 100n {vdd})

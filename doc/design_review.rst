@@ -88,3 +88,43 @@ No limit of the specification was eased.
      - moderate
      - Added to the crossing runs made before the corners are closed.
      - crossing runs (not made yet, listed in signoff/pending)
+
+Second review
+-------------
+
+A second reading of the plan raised three more cases. Each was checked with the shortest run that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - EN falls at a 0 dBFS peak (1.42 V differential) and rises again 15 clocks after OFF. With only
+       the OUTP-OUTN switch, the filter keeps part of the signal on its capacitors and the op-amps
+       restart against each other. The ``rewake`` bench on a copy of sk.sp without the middle and
+       input joins read 4.65 mV at tt and 37.9 mV at ss_cold.
+     - serious
+     - Already in the design: while hold_cm is high the two sections are joined at their middle
+       nodes, their op-amp inputs and their outputs. The same bench on sk.sp reads far below 1 uV.
+     - ``rewake`` bench, rows ``rewake_time`` and ``rewake_excursion`` at every corner
+   * - 12
+     - The 0.1 % settling is required on the extracted core, but only the schematic is held to it.
+       Layout capacitance on the OTA's inputs, folding nodes and outputs can slow the transfer
+       while the loop margin and LVS still pass.
+     - serious
+     - The core's configuration of kind analog gets a settle row (0.1 %, every corner) whose bench
+       runs the code 0 to 30 step through the chain with the extracted core in place.
+     - not built yet (``core_settle_extracted`` in signoff/pending)
+   * - 13
+     - An excursion read from the four-period average turns a 20 mV, 100 ns pop into 3.1 mV.
+     - moderate
+     - Already in the measurement: the average gives only the settled value and the wake time, and
+       the excursion is read from the unaveraged differential output. A test with that pulse
+       requires 20 mV.
+     - ``wake`` and ``rewake`` benches; ``test_wake_excursion_sees_a_short_pop``

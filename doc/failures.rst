@@ -77,6 +77,15 @@ Whole chain and benches
   time points a clock. ``xtrtol=7`` restores the usual tolerance. Looser reltol or trtol, rshunt
   and local reference decoupling were tried and each ended in 'timestep too small' at VREFP, so
   reltol stays at 1e-4 and the cost is recorded in the README.
+- **Looser tolerances still end in 'timestep too small'.** The step deck at tt was rerun for 1 to
+  7.5 us with trap or gear at reltol 1e-3 or 3e-4, with trtol 1, itl4 40, gmin 1e-10, cshunt
+  1e-16, looser vntol and abstol, 5 to 50 pF on the references, and a 0.01 Ohm VREFP source. Every
+  run stopped at a P1 or P2 edge between 0.16 and 4.9 us. The node that ngspice names is only the
+  first in its list, since VREFP was named with a 0.01 Ohm source too, and VCM when the DAC was
+  left out. Leaving out blocks moved the failure but never removed it. trap at reltol 1e-3 with
+  chgtol 1e-16 and abstol 1e-13 ran twice as fast and finished 2 us, then failed at 4.9 us of the
+  7.5 us step. Only gear at reltol 1e-4 has finished every run, so it stays. KLU gave the same
+  full-scale figure to six digits with a fifth less CPU, and every whole-chain deck now uses it.
 - **Power and power-down figures missing.** A ``.meas`` on a ``par()`` expression needs vectors
   that the deck's ``save`` line had dropped. The figures are now computed in ``.control`` from the
   saved currents.

@@ -86,6 +86,17 @@ def test_wake_time_and_excursion():
     assert later["excursion_mv"] == pytest.approx(8.0, rel=0.01)
 
 
+def test_wake_excursion_sees_a_short_pop():
+    time = np.linspace(0, 24e-6, 240001)
+    pop = (time > 3e-6) & (time < 3.1e-6)
+    output = np.where(pop, -0.020, 0.0)
+    figures = measure.wake_figures(time, output, 0.5e-6)
+    # a 100 ns pulse is 3.1 mV in the four-period average, and 20 mV as it stands
+    assert figures["excursion_mv"] == pytest.approx(20.0, rel=0.01)
+    # the average stays above 1 mV until less than 1/20 of the pulse is in its window
+    assert figures["wake_us"] == pytest.approx(3.1 + 0.95 * 4 * PERIOD * 1e6 - 0.5, abs=0.05)
+
+
 def test_read_waves_refuses_garbled(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("time v(outp) v(outn)\n0 1 2\n1e-9 1 nan\n")

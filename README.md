@@ -51,6 +51,14 @@ and the wake bench now says that this unit is meant. Rows marked open are listed
 | wake_excursion_mismatch | at most 5 mV | 9.26 mV | tt sample 1 | open (2.7 to 9.3 mV over 5 samples) |
 | pd_current | at most 2 uA | 2.34 uA | ff_hot | open (VDDD 2.08 uA, VDDA 0.24 uA) |
 | active_power | at most 16 mW | 13.3 mW | tt | met |
+| rewake_time (own row) | at most 20 us | 0 us | all four | met |
+| rewake_excursion (own row) | at most 5 mV | 0.0000005 mV | all four | met |
+
+The two rewake rows are the project's own. The `rewake` bench holds a 1.42 V differential peak,
+takes the followers and filter through SLEEP (8 clocks) and OFF (15 clocks) and wakes them again,
+with the sequencer's timing written as sources. They come from `signoff sim signoff/recsdac.toml
+rewake` at the four corners (schematic). A copy of the filter without its middle and input joins
+read 4.65 mV at tt and 37.9 mV at ss_cold in the same bench.
 
 At code 15 the nominal chain is exactly symmetric, so the nominal wake runs show no differential at
 all (wake_us 0, excursion 0.003 mV). The wake itself is seen in the five mismatch samples: the
@@ -73,7 +81,8 @@ bench (full-scale codes), three to four times the 25 s that the plan assumed. A 
 about 32 minutes of wall time, and CI takes about 70 minutes on eight cores, against a
 target of 30 minutes. The nine wake runs (four corners and five mismatch samples) set that time.
 
-The whole-chain decks set `xtrtol=7`, because ngspice otherwise cuts trtol to 1 for the XSPICE
+The whole-chain decks use the KLU solver, which gave the same full-scale figure to six digits with
+about a fifth less CPU in a 2 us cut of the step deck at tt. The whole-chain decks also set `xtrtol=7`, because ngspice otherwise cuts trtol to 1 for the XSPICE
 stream and bridge devices, and keep reltol at 1e-4. Looser tolerances stopped with 'timestep too
 small' at VREFP.
 
