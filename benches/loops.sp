@@ -97,7 +97,7 @@ vo_ac o_ac 0 dc 0 ac 1
 
 * FOLLOWER, LOOP BROKEN AT ITS INVERTING INPUT
 xo_c3f o_vcm 0 cap_cmim w=63.2u l=63.2u
-xo_f1 o_vcm o_fneg o_fout o_ib1 o_vdda 0 o_vdda 0 opamp
+xo_f1 o_vcm o_fneg o_fout o_ib1 o_vdda 0 o_vdda 0 opamp tails=2
 lo_f o_fout o_fneg 1g
 co_f o_fneg o_ac 1
 xo_fr1 o_fout o_fmid 0 rhigh w=4u l=57.5u
@@ -109,7 +109,7 @@ ro_fl o_fsk 0 20k
 co_fl o_fsk 0 5p
 
 * SALLEN-KEY OP-AMP, LOOP BROKEN AT ITS INVERTING INPUT
-xo_s1 o_vcm o_sfol o_sfol o_ib3 o_vdda 0 o_vdda 0 opamp
+xo_s1 o_vcm o_sfol o_sfol o_ib3 o_vdda 0 o_vdda 0 opamp tails=2
 xo_sr1 o_sfol o_smid 0 rhigh w=4u l=57.5u
 xo_sr2 o_smid o_sin 0 rhigh w=4u l=57.5u
 xo_sc1 o_smid o_sout cap_cmim w=115.4u l=115.4u

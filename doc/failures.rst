@@ -30,6 +30,18 @@ Op-amp, track-and-hold and filter
   summing circuit carries twice the current, and its top mirror and PMOS cascode went into triode.
   We widened the top mirror (W/L 10) and the cascodes (W/L 20) and narrowed the output devices. The
   error is now under 0.1 mV up to 2.4 V.
+- **Settle error of 0.17 to 0.19 % in the whole chain, with a 13 mV bump two clocks later.** The
+  hold followers slewed at about 8 V/us (20 uA into 2.4 pF), so after a code step from 0 to 30
+  they took two and a half clocks to cross 1.65 V. While they slew, their 400 um2 input pairs
+  change state and move charge through the hold gate during P3 and onto C3 during the hold. At tt
+  this left the OTA output 2 mV short at the end of the first track and moved the held node by up
+  to 130 mV during the holds that followed. The SC-DAC and core alone had no follower and settled
+  to 0.0013 %. Four attempts were recorded in 2.9 us cuts of the step deck at tt: three times the
+  input-stage current (0.47 %, and pm_follower fell to 52 deg), the PMOS pair's bulk at VDDA
+  (0.25 %), twice the current with half-area pairs (0.18 %), and three times the current with
+  half-area pairs and 3.5 pF Miller capacitors (0.20 %). The followers now run their input stage at
+  twice the current (``tails=2``), which gives 0.085 % at tt, 0.046 % at ss_cold and 0.049 % at
+  ss_hot, and 0.176 % at ff_hot. pm_follower is 56.4 deg at ff_hot and 56.9 deg at tt.
 - **Follower noise dominated by flicker** of the summing circuit's NMOS current sources, 123 nV/rtHz
   each at 100 Hz. The NMOS bias mirrors went from 6 to 12 um long, and follower noise at tt fell from
   9.7 to 7.9 uV.
@@ -103,12 +115,14 @@ Whole chain and benches
 Open
 ----
 
-- **First hold after a full-scale step 0.17 to 0.19 % short** at tt, ss_cold and ss_hot in the whole
-  chain (0.025 % at ff_hot), against 0.0013 to 0.020 % for the SC-DAC and core alone with ideal
-  phases. The whole-chain holds also show a 13 to 15 mV bump two clocks after each large change
-  (hold release, code step), which the block bench does not. The cause is not found yet; the real
-  phase drivers, the bias block and the follower load are what differs between the two benches.
-  The row stays in signoff/pending.
+- **First hold after a full-scale step 0.176 % off at ff_hot** (0.085 % tt, 0.046 % ss_cold,
+  0.049 % ss_hot) in a 2.9 us cut of the step deck, after the follower change described above. The
+  error still comes from the followers' input charge while they slew, and its sign and size follow
+  where the slew stands when P3 falls. The row stays in signoff/pending.
+- **Held node moves during the holds after a full-scale step.** The slewing followers pull C3 by
+  tens of millivolts between P3 fall and the next P3 rise (up to 170 mV at ff_hot in the second
+  hold). The settle row reads the hold at the P3 fall and does not see it, and the filter smooths
+  it, but it is a distortion for steps of more than a few per cent of full scale.
 - **Settled differential offset up to 7.2 mV** in the five mismatch samples of the wake bench at tt,
   against the 2.85 mV (3 sigma) of the offset budget, so wake_excursion_mismatch reads 9.26 mV. The
   share of each amplifier is not measured yet.

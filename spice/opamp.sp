@@ -1,4 +1,4 @@
-.subckt opamp inp inn out ib en enb vdda vss
+.subckt opamp inp inn out ib en enb vdda vss tails=1
 
 * BIAS FROM THE IB SINK
 xmb0 ib ib vdda vdda sg13_hv_pmos w=20u l=4u ; 10 uA reference diode, 0.3 V overdrive for headroom
@@ -18,20 +18,20 @@ xmb11 nclass nclass nstack vss sg13_hv_nmos w=3u l=1u ; replica of the NMOS clas
 xmb12 nstack nstack vss vss sg13_hv_nmos w=1u l=0.5u ; replica of the output NMOS at 1/36 of its quiescent current
 
 * INPUT PAIRS
-xm0 ptail ib vdda vdda sg13_hv_pmos w=40u l=4u ; two units, 20 uA tail
+xm0 ptail ib vdda vdda sg13_hv_pmos w={40u*tails} l=4u ; two units a step of tails, 20 uA each
 xm1 nfold1 inn ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
 xm2 nfold2 inp ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
-xm3 ntail nbias vss vss sg13_hv_nmos w=24u l=12u ; two units, 20 uA tail
+xm3 ntail nbias vss vss sg13_hv_nmos w={24u*tails} l=12u ; two units a step of tails, 20 uA each
 xm4 pfold1 inn ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
 xm5 pfold2 inp ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
 
 * SUMMING CIRCUIT
-xm6 pfold1 mirror vdda vdda sg13_hv_pmos w=40u l=4u ; up to 30 uA with the PMOS pair off, still saturated at 0.45 V
-xm7 pfold2 mirror vdda vdda sg13_hv_pmos w=40u l=4u ; matches xm6
+xm6 pfold1 mirror vdda vdda sg13_hv_pmos w={40u*(tails+2)/3} l=4u ; half the NMOS tail plus the branch, saturated at 0.45 V with the PMOS pair off
+xm7 pfold2 mirror vdda vdda sg13_hv_pmos w={40u*(tails+2)/3} l=4u ; matches xm6
 xm8 mirror pcasc pfold1 vdda sg13_hv_pmos w=20u l=1u ; cascode, low saturation voltage leaves room for the output gate
 xm9 pgate pcasc pfold2 vdda sg13_hv_pmos w=20u l=1u ; cascode, low saturation voltage leaves room for the output gate
-xm10 nfold1 nbias vss vss sg13_hv_nmos w=24u l=12u ; two units, 20 uA; flicker referred to the input falls with 1/L2
-xm11 nfold2 nbias vss vss sg13_hv_nmos w=24u l=12u ; matches xm10
+xm10 nfold1 nbias vss vss sg13_hv_nmos w={12u*(tails+1)} l=12u ; half the PMOS tail plus the 10 uA branch; flicker referred to the input falls with 1/L2
+xm11 nfold2 nbias vss vss sg13_hv_nmos w={12u*(tails+1)} l=12u ; matches xm10
 xm12 bottom ncasc nfold1 vss sg13_hv_nmos w=4u l=1u ; cascode, 10 uA
 xm13 ngate ncasc nfold2 vss sg13_hv_nmos w=4u l=1u ; cascode, 10 uA
 xm14 mirror nclass bottom vss sg13_hv_nmos w=6u l=1u ; floating source, twice the class-AB NMOS for the whole branch
