@@ -27,7 +27,9 @@ rhold_cm hold_cm_source hold_cm 1k
 rready ready_source ready 1k
 cready ready 0 10f
 
-.tran 1n 24u 0 2n uic
+* WAKE releases the outputs 64 clocks after EN is seen, near 11.3 us, and the last 2 us give the
+* settled value, so 16 us holds the release, the settling and that window at a third less CPU than 24 us.
+.tran 1n 16u 0 2n uic
 .control
 save v(outp) v(outn)
 run

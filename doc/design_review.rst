@@ -79,8 +79,9 @@ No limit of the specification was eased.
    * - 9
      - CI time closed only at an assumed 25 s of CPU per simulated microsecond with ten 12-minute runs.
      - moderate
-     - The wake run is 24 us with EN at 0.5 us. The whole-chain cost is recorded at ss_cold and each
-       bench's ``minutes`` is set from it.
+     - The wake run has EN at 0.5 us and ends at 16 us, after the release near 11.3 us and a 2 us
+       settled window (24 us in the plan, cut because the whole-chain cost is about nine times the
+       assumed one). The whole-chain cost is recorded and each bench's ``minutes`` is set from it.
      - cost figure in the README, CI wall time in the landing record
    * - 10
      - No locked corner joins VDDD at 1.08 V with VDDA at 3.6 V at sf and -40 C, the level shifters'

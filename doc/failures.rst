@@ -98,6 +98,11 @@ Whole chain and benches
   chgtol 1e-16 and abstol 1e-13 ran twice as fast and finished 2 us, then failed at 4.9 us of the
   7.5 us step. Only gear at reltol 1e-4 has finished every run, so it stays. KLU gave the same
   full-scale figure to six digits with a fifth less CPU, and every whole-chain deck now uses it.
+- **Whole-chain cost set by the clock generator.** clkgen and bias alone, with the 30 data
+  shifters, took 880 time points a clock in the first microsecond of the step deck at tt (gear,
+  reltol 1e-4), against 990 for the whole chain. The points come from the many inverter and
+  shifter transitions that follow one another in every clock, each resolved to reltol 1e-4. A
+  clock generator with fewer stages in series is the way to a cheaper CI and is not done yet.
 - **Power and power-down figures missing.** A ``.meas`` on a ``par()`` expression needs vectors
   that the deck's ``save`` line had dropped. The figures are now computed in ``.control`` from the
   saved currents.
