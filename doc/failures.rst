@@ -120,8 +120,8 @@ Whole chain and benches
 Open
 ----
 
-- **First hold after a full-scale step 0.176 % off at ff_hot** (0.085 % tt, 0.046 % ss_cold,
-  0.049 % ss_hot) in a 2.9 us cut of the step deck, after the follower change described above. The
+- **First hold after a full-scale step 0.173 % off at ff_hot** (0.086 % tt, 0.048 % ss_cold,
+  0.047 % ss_hot) in the 7.5 us step deck, after the follower change described above. The
   error still comes from the followers' input charge while they slew, and its sign and size follow
   where the slew stands when P3 falls. The row stays in signoff/pending.
 - **Held node moves during the holds after a full-scale step.** The slewing followers pull C3 by
