@@ -25,48 +25,49 @@ Oversampling Audio DAC" (Park et al.), whose deglitching period it adopts.
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 at the corners
 that the locked limits name (tt, ss_cold, ss_hot, ff_hot), and the worst corner is given. They come
-from one full `signoff run signoff/recsdac.toml` in CI, with two exceptions. fullscale_step and
-settle come from `signoff sim signoff/recsdac.toml step` at the four corners, after the step run
-was lengthened to 7.5 us (the 6 us run in CI read 1.578 V at ss_cold, and the same settle figures).
-wake_excursion was stopped in CI as a possible unit slip, because the nominal figure is microvolts,
-and the wake bench now says that this unit is meant. Rows marked open are listed in
-`signoff/pending` with their reason.
+from the CI run of this revision's circuits (`.ci/run` on a clean clone, commit "Wake run ends at
+16 us"), with one exception: that run stopped the noise bench at ss_cold after its 5 minutes, so
+the noise figure there comes from `signoff sim signoff/recsdac.toml noise --corner ss_cold` after
+the bench's time was raised. Rows marked open are listed in `signoff/pending` with their reason.
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
-| tone_amplitude | 2.75 to 2.90 Vpp | 2.801 Vpp | tt | met |
-| tone_fit | at most -40 dB | -50.7 dB | tt | met |
-| fullscale_step | 1.62 to 1.72 V | 1.650 V | ss_cold | met |
-| glitch_deglitched | at most 10 mV | 5.05 mV | tt | met |
-| glitch_aligned | at least 100 mV | 257 mV | tt | met |
-| settle | at most 0.1 % | 0.194 % | ss_cold | open (0.191 % tt, 0.167 % ss_hot, 0.025 % ff_hot) |
-| noise (estimate) | at most 30 uVrms | 23.4 uVrms | ss_hot | met |
-| noise_stretch (estimate) | at most 20 uVrms | 23.4 uVrms | ss_hot | stretch, missed at ss_hot and ff_hot |
+| tone_amplitude | 2.75 to 2.90 Vpp | 2.800 Vpp | tt | met |
+| tone_fit | at most -40 dB | -50.5 dB | tt | met |
+| fullscale_step | 1.62 to 1.72 V | 1.651 V | ss_cold | met |
+| glitch_deglitched | at most 10 mV | 4.83 mV | tt | met |
+| glitch_aligned | at least 100 mV | 325 mV | tt | met |
+| settle | at most 0.1 % | 0.173 % | ff_hot | open (0.086 % tt, 0.048 % ss_cold, 0.047 % ss_hot) |
+| noise (estimate) | at most 30 uVrms | 22.9 uVrms | ss_hot | met |
+| noise_stretch (estimate) | at most 20 uVrms | 22.9 uVrms | ss_hot | stretch, missed at ss_hot and ff_hot |
 | pm_ota | at least 55 deg | 71.7 deg | ss_cold | met |
 | pm_ota_cm | at least 55 deg | 88.6 deg | tt | met |
-| pm_follower | at least 55 deg | 63.1 deg | ff_hot | met |
+| pm_follower | at least 55 deg | 56.4 deg | ff_hot | met |
 | pm_filter | at least 55 deg | 64.6 deg | ff_hot | met |
 | wake_time | at most 20 us | 12.8 us in the mismatch samples, 0 us nominal | tt sample 1 | met |
-| wake_excursion | at most 5 mV | 0.003 mV | ff_hot | met by value, see above |
-| wake_excursion_mismatch | at most 5 mV | 9.26 mV | tt sample 1 | open (2.7 to 9.3 mV over 5 samples) |
-| pd_current | at most 2 uA | 2.34 uA | ff_hot | open (VDDD 2.08 uA, VDDA 0.24 uA) |
-| active_power | at most 16 mW | 13.3 mW | tt | met |
+| wake_excursion | at most 5 mV | 0.0037 mV | ff_hot | met by value, see below |
+| wake_excursion_mismatch | at most 5 mV | 9.39 mV | tt sample 1 | open (2.80 to 9.39 mV over 5 samples) |
+| pd_current | at most 2 uA | 2.34 uA | ff_hot | open (VDDD 2.08 uA, VDDA 0.25 uA) |
+| active_power | at most 16 mW | 13.6 mW | tt | met |
 | rewake_time (own row) | at most 20 us | 0 us | all four | met |
-| rewake_excursion (own row) | at most 5 mV | 0.0000005 mV | all four | met |
+| rewake_excursion (own row) | at most 5 mV | 0.000004 mV | ff_hot | met |
+
+The settle row is met at three corners since the hold followers run their input stage at twice the
+current. At ff_hot they still slew through the first track after the full-scale step, and their
+input charge moves the OTA output by about 3 mV at the end of it.
 
 The two rewake rows are the project's own. The `rewake` bench holds a 1.42 V differential peak,
 takes the followers and filter through SLEEP (8 clocks) and OFF (15 clocks) and wakes them again,
-with the sequencer's timing written as sources. They come from `signoff sim signoff/recsdac.toml
-rewake` at the four corners (schematic). A copy of the filter without its middle and input joins
-read 4.65 mV at tt and 37.9 mV at ss_cold in the same bench.
+with the sequencer's timing written as sources. A copy of the filter without its middle and input
+joins read 4.65 mV at tt and 37.9 mV at ss_cold in the same bench (`signoff sim`, schematic).
 
 At code 15 the nominal chain is exactly symmetric, so the nominal wake runs show no differential at
-all (wake_us 0, excursion 0.003 mV). The wake itself is seen in the five mismatch samples: the
-outputs rise together while they are joined, and after the release at about 11.3 us they settle
-to their offset (up to 7.2 mV) by 12.8 us. The noise row is an estimate: `.noise` of the followers
-and filter, plus the sampled part (kT/C of the array, C2 and C3 and the OTA's wide-band noise,
-scaled by 1/128, and its in-band noise unscaled). signoff notes that the noise bench's operating
-point converged only through ngspice's transient fallback.
+all, and signoff would take the microvolt excursion for a unit slip without the bench's
+`as_printed`. The wake itself is seen in the five mismatch samples: the outputs rise together
+while they are joined, and after the release near 11.3 us they settle to their offset. The noise
+row is an estimate: `.noise` of the followers and filter, plus the sampled part (kT/C of the array,
+C2 and C3 and the OTA's wide-band noise, scaled by 1/128, and its in-band noise unscaled). The
+noise bench reaches its operating point only after gmin and source stepping.
 
 Not run yet: the Python model (model_sndr, model_noise), the sequencer's self-checking bench and
 reset test, its OpenROAD flow, the core layout and its extraction, and the crossing runs outside the
@@ -74,17 +75,21 @@ locked corners. Each is listed in `signoff/pending`.
 
 ## Simulation cost
 
-The whole chain has about 1,050 sg13_hv transistors and takes about 1,100 time points a clock.
-Measured in the CI run of this revision, with eight runs sharing the eight cores, one simulated
-microsecond at ss_cold costs 80 s of one core in the wake bench (code 15) and 100 s in the step
-bench (full-scale codes), three to four times the 25 s that the plan assumed. A 24 us wake run takes
-about 32 minutes of wall time, and CI takes about 70 minutes on eight cores, against a
-target of 30 minutes. The nine wake runs (four corners and five mismatch samples) set that time.
+The whole chain has about 1,050 sg13_hv transistors and takes about 990 time points a clock at tt.
+The clock generator with its 30 data shifters takes 880 of them on its own, because its inverter
+and shifter transitions follow one another in every clock and each is resolved to reltol 1e-4.
+In the CI run of this revision, with eight runs sharing eight cores, one simulated microsecond
+cost 230 to 260 s of one core: the 7.5 us step deck took 29 to 32 minutes at each corner, the
+16 us tone 69 minutes and the 16 us wake run at ss_hot 53 minutes. That is about ten times the 25 s
+that the plan assumed, and two to three times what an earlier revision measured on another
+machine. CI took about 135 minutes on eight cores against a target of 30 minutes. The wake run was
+cut from 24 to 16 us for this, and the nine wake runs still set the time, because signoff starts
+them after the tone, step and block benches.
 
 The whole-chain decks use the KLU solver, which gave the same full-scale figure to six digits with
-about a fifth less CPU in a 2 us cut of the step deck at tt. The whole-chain decks also set `xtrtol=7`, because ngspice otherwise cuts trtol to 1 for the XSPICE
-stream and bridge devices, and keep reltol at 1e-4. Looser tolerances stopped with 'timestep too
-small' at VREFP.
+about a fifth less CPU in a 2 us cut of the step deck at tt. They keep gear at reltol 1e-4 and set
+`xtrtol=7`, because ngspice otherwise cuts trtol to 1 for the XSPICE stream and bridge devices.
+Every looser setting that was tried stopped with 'timestep too small' within 5 us.
 
 ![Differential output for a 0 dBFS 20 kHz tone](doc/tone.png)
 ![Held output at code 24 with and without the deglitching delay](doc/glitch.png)
