@@ -82,7 +82,7 @@ In the CI run of this revision, with eight runs sharing eight cores, one simulat
 cost 230 to 260 s of one core: the 7.5 us step deck took 29 to 32 minutes at each corner, the
 16 us tone 69 minutes and the 16 us wake run at ss_hot 53 minutes. That is about ten times the 25 s
 that the plan assumed, and two to three times what an earlier revision measured on another
-machine. CI took about 135 minutes on eight cores against a target of 30 minutes. The wake run was
+machine. CI took about 137 minutes on eight cores against a target of 30 minutes. The wake run was
 cut from 24 to 16 us for this, and the nine wake runs still set the time, because signoff starts
 them after the tone, step and block benches.
 
