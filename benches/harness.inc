@@ -1,5 +1,7 @@
 * SOLVER
 * KLU factors the whole chain's matrix in a quarter of Sparse's time, with the same waves.
+* The decks cap the step at 0.5 ns. A 1 or 2 ns step that runs into a P1 or P2 edge fails to
+* converge at any smaller step and ends in 'timestep too small'.
 .option klu
 
 * SUPPLIES

@@ -5,7 +5,7 @@ recsdac step: code 0, then code 30 from the 11th clock
 .include benches/dut.inc
 .model stream d_source(input_file="$ROOT/build/streams/step.txt")
 
-.tran 1n 7.5u 0 2n uic
+.tran 1n 7.5u 0 0.5n uic
 .control
 save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3)
 run

@@ -29,7 +29,7 @@ cready ready 0 10f
 
 * WAKE releases the outputs 64 clocks after EN is seen, near 11.3 us, and the last 2 us give the
 * settled value, so 16 us holds the release, the settling and that window at a third less CPU than 24 us.
-.tran 1n 16u 0 2n uic
+.tran 1n 16u 0 0.5n uic
 .control
 save v(outp) v(outn)
 run
