@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODULATOR := $(PYTHON) model/modulator.py
 STREAMS := build/streams/tone20k.txt build/streams/tone1k.txt build/streams/step.txt \
-           build/streams/code24.txt build/streams/code15.txt
+           build/streams/code24.txt build/streams/wake.txt
 
-.PHONY: all setup streams rtl tone check test signoff clean
+.PHONY: all setup streams rtl tone check test signoff plots clean
 
 all: tone
 
@@ -25,14 +25,16 @@ build/streams/tone20k.txt: model/modulator.py Makefile | build/streams
 build/streams/tone1k.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --tone 0 1e3 --cycles 30 --out $@
 
+# Code 30 reaches the units at 7.5 us and code 26 follows for the droop.
 build/streams/step.txt: model/modulator.py Makefile | build/streams
-	$(MODULATOR) --step 0 30 10 --cycles 48 --out $@
+	$(MODULATOR) --levels 0 10 30 36 26 1 --cycles 52 --out $@
 
 build/streams/code24.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --code 24 --cycles 22 --out $@
 
-build/streams/code15.txt: model/modulator.py Makefile | build/streams
-	$(MODULATOR) --code 15 --cycles 150 --out $@
+# Code 16 reaches the units at 12.14 us, after the wake bench's settled window.
+build/streams/wake.txt: model/modulator.py Makefile | build/streams
+	$(MODULATOR) --levels 15 74 16 1 --cycles 90 --out $@
 
 # SEQUENCER
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -66,6 +68,22 @@ signoff: streams rtl
 	done
 
 check: streams rtl test signoff
+
+# CROSSINGS
+# The configurations sit outside signoff/ so that CI never runs them. A missed row stops neither
+# run, because doc/crossings.rst keeps the misses as rows.
+.PHONY: crossings
+crossings: streams rtl
+	-$(SIGNOFF) run crossings/crossings.toml -j $${JOBS:-$$(nproc)}
+	-$(SIGNOFF) run crossings/short_en.toml -j 1
+	$(PYTHON) crossings/record.py
+
+# PLOTS
+# Remakes every committed PNG from the waves of a whole signoff run (RUN), so run `make signoff` first.
+RUN ?= build/signoff/recsdac
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib numpy
+	$(PYTHON) doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

@@ -103,15 +103,42 @@ def hold_values(time, hold, p3, threshold):
     return ends, sample(time, hold, ends)
 
 
-def settle_figures(time, hold, p3, threshold, step_time):
+def settle_figures(time, hold, p3, threshold, step_time, end_time=None):
+    """First hold after the step against the last one before end_time in the same chop phase."""
     ends, values = hold_values(time, hold, p3, threshold)
-    after = values[ends > step_time + PERIOD / 2]
-    if after.size < 2:
-        raise MeasureError("fewer than two holds after the code step")
-    first, final = after[0], after[-1]
+    keep = ends > step_time + PERIOD / 2
+    if end_time is not None:
+        keep &= ends < end_time
+    after = values[keep]
+    if after.size < 3:
+        raise MeasureError("fewer than three holds after the code step")
+    first = after[0]
+    final = after[(after.size - 1) // 2 * 2]
     if final == 0:
         raise MeasureError("final hold value is zero")
     return {"settle_error_pct": 100.0 * abs(first - final) / abs(final)}
+
+
+def droop_mv(time, hold, p3, threshold, step_time, delay=5e-9, rise_share=0.2):
+    """Largest movement of the held node from just after each P3 fall to the next P3 rise.
+
+    The hold ends where P3 starts to rise (rise_share of the logic threshold), because the gate
+    conducts before P3 reaches the threshold and the track has begun by then.
+    """
+    falls = crossings(time, p3, threshold, rising=False)
+    rises = crossings(time, p3, rise_share * threshold, rising=True)
+    worst = None
+    for fall in falls[falls > step_time]:
+        later = rises[rises > fall + delay]
+        if later.size == 0:
+            break
+        window = (time >= fall + delay) & (time <= later[0])
+        start = sample(time, hold, fall + delay)
+        distance = np.max(np.abs(hold[window] - start), initial=0.0)
+        worst = distance if worst is None else max(worst, distance)
+    if worst is None:
+        raise MeasureError("no whole hold after the droop step")
+    return 1e3 * worst
 
 
 def glitch_mv(time, output, p2, p3, threshold, start):
@@ -135,24 +162,118 @@ def glitch_mv(time, output, p2, p3, threshold, start):
 
 # WAKE-UP
 
-def wake_figures(time, output, enable_time, settle_span=2e-6, band=1e-3, periods=4):
-    """Last exit from the band around the settled value, and the largest excursion after EN."""
-    if time[-1] - enable_time < 2 * settle_span:
-        raise MeasureError("the run ends too soon after EN")
+CODE_STEP_V = 2 * 628e-15 * 2.0 / 22.6e-12    # one code, differential, at the hold and the output
+CODE_STEP_TOLERANCE = 0.05
+OUTPUT_STEP_SHARE = 0.5
+OUTPUT_STEP_TIME = 2e-6
+COMMON_MODE_LIMIT = 0.05
+
+
+def last_exit(time, values, start, end, settled, band):
+    outside = np.nonzero((time >= start) & (time <= end) & (np.abs(values - settled) > band))[0]
+    return time[outside[-1]] if outside.size else start
+
+
+def wake_figures(time, output, enable_time, step_time, common=None, held=None, p3=None, ready=None,
+                 threshold=None, ready_threshold=None, vcm=1.5, settle_span=2e-6, band=1e-3,
+                 periods=4):
+    """Wake time and excursion from EN, and the checks that the chain woke and converts.
+
+    The settled values are the four-period averages over the settle_span before the code step
+    from 15 to 16 at step_time.
+    """
+    if step_time - enable_time < 2 * settle_span:
+        raise MeasureError("the code step comes too soon after EN")
+    if time[-1] < step_time + OUTPUT_STEP_TIME:
+        raise MeasureError("the run ends before the output step can be read")
+
+    # FOUR-PERIOD AVERAGES
     uniform = np.arange(time[0], time[-1], PERIOD / 16)
-    values = np.interp(uniform, time, output)
     width = 16 * periods
-    average = np.convolve(values, np.ones(width) / width, mode="valid")
+    kernel = np.ones(width) / width
     average_time = uniform[width - 1:]
-    settled = np.mean(average[average_time >= time[-1] - settle_span])
-    after = average_time >= enable_time
-    outside = np.nonzero(after & (np.abs(average - settled) > band))[0]
-    last_exit = average_time[outside[-1]] if outside.size else enable_time
-    raw_after = time >= enable_time
+    window = (average_time >= step_time - settle_span) & (average_time <= step_time)
+
+    def averaged(values):
+        return np.convolve(np.interp(uniform, time, values), kernel, mode="valid")
+
+    differential = averaged(output)
+    settled = float(np.mean(differential[window]))
+    exits = [last_exit(average_time, differential, enable_time, step_time, settled, band)]
+    if common is not None:
+        common_average = averaged(common)
+        settled_common = float(np.mean(common_average[window]))
+        if abs(settled_common - vcm) > COMMON_MODE_LIMIT:
+            raise MeasureError(f"output common mode settles at {settled_common:.3f} V, "
+                               f"more than {1e3 * COMMON_MODE_LIMIT:.0f} mV from VCM")
+        exits.append(last_exit(average_time, common_average, enable_time, step_time,
+                               settled_common, band))
+    exit_time = max(exits)
+    if exit_time > step_time - settle_span:
+        raise MeasureError("the output has not settled before the settle window ends")
+
+    # READY AND P3 AFTER THE RELEASE
+    if ready is not None:
+        if ready_threshold is None:
+            raise MeasureError("no READY threshold")
+        if ready[time <= step_time][-1] < ready_threshold or ready[-1] < ready_threshold:
+            raise MeasureError("READY is low at the code step or at the end")
+        released = crossings(time, ready, ready_threshold, rising=True)
+        if released.size == 0:
+            raise MeasureError("READY never rises")
+        release_time = released[-1]
+    else:
+        release_time = enable_time
+    if p3 is not None:
+        if threshold is None:
+            raise MeasureError("no P3 threshold")
+        pulses = crossings(time, p3, threshold, rising=False)
+        if np.count_nonzero((pulses > release_time) & (pulses < step_time)) < 4:
+            raise MeasureError("P3 does not pulse after the release")
+
+    # LIVE CODE STEP
+    if held is not None:
+        falls, holds = hold_values(time, held, p3, threshold)
+        first = np.nonzero(falls > step_time)[0]
+        # The first P3 fall after the data change still holds the old code. Two clocks later
+        # the hold is in the same chop phase.
+        if first.size == 0 or first[0] + 2 >= falls.size:
+            raise MeasureError("no holds around the code step")
+        index = first[0]
+        held_step = holds[index + 2] - holds[index]
+        if abs(held_step / CODE_STEP_V - 1.0) > CODE_STEP_TOLERANCE:
+            raise MeasureError(f"the held node moved {1e3 * held_step:.1f} mV for one code, "
+                               f"not {1e3 * CODE_STEP_V:.1f} mV")
+    output_step = float(np.interp(step_time + OUTPUT_STEP_TIME, time, output)) - settled
+    if output_step < OUTPUT_STEP_SHARE * CODE_STEP_V:
+        raise MeasureError(f"the output moved {1e3 * output_step:.1f} mV within "
+                           f"{1e6 * OUTPUT_STEP_TIME:.0f} us of the code step")
+
+    raw = (time >= enable_time) & (time <= step_time)
     return {
-        "wake_us": 1e6 * (last_exit - enable_time),
-        "excursion_mv": 1e3 * float(np.max(np.abs(output[raw_after] - settled))),
+        "wake_us": 1e6 * (exit_time - enable_time),
+        "excursion_mv": 1e3 * float(np.max(np.abs(output[raw] - settled))),
     }
+
+
+# START-UP
+
+def startup_us(time, signals, request_time, settle_span=1e-6, band=1e-3, periods=4):
+    """Latest last exit, over the signals, from the band around each one's final average."""
+    if time[-1] - request_time < 2 * settle_span:
+        raise MeasureError("the run ends too soon after the bias request")
+    uniform = np.arange(time[0], time[-1], PERIOD / 16)
+    width = 16 * periods
+    average_time = uniform[width - 1:]
+    latest = request_time
+    for values in signals:
+        average = np.convolve(np.interp(uniform, time, values), np.ones(width) / width, mode="valid")
+        settled = float(np.mean(average[average_time >= time[-1] - settle_span]))
+        exit_time = last_exit(average_time, average, request_time, time[-1], settled, band)
+        if exit_time > time[-1] - settle_span:
+            raise MeasureError("a start-up signal has not settled before the run ends")
+        latest = max(latest, exit_time)
+    return 1e6 * (latest - request_time)
 
 
 # COMMAND LINE
@@ -163,11 +284,18 @@ def difference(waves, plus, minus):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["tone", "settle", "glitch", "wake"])
+    parser.add_argument("figure", choices=["tone", "settle", "glitch", "wake", "startup"])
     parser.add_argument("--waves", default=None, help="default: $SIGNOFF_DIR/waves.txt")
     parser.add_argument("--frequency", type=float, default=20e3)
-    parser.add_argument("--start", type=float, default=0.0, help="s")
-    parser.add_argument("--threshold", type=float, default=None, help="logic threshold, V")
+    parser.add_argument("--start", type=float, default=0.0, help="code step or EN, s")
+    parser.add_argument("--end", type=float, default=None, help="last hold of the settle, s")
+    parser.add_argument("--droop-step", type=float, default=None, help="4-code step, s")
+    parser.add_argument("--step", type=float, default=None, help="wake code step from 15 to 16, s")
+    parser.add_argument("--held", nargs=2, default=["v(xdut.holdp)", "v(xdut.holdn)"])
+    parser.add_argument("--p3", default="v(xdut.p3)")
+    parser.add_argument("--ready", default="v(ready)", help="'none' where the bench has no READY")
+    parser.add_argument("--vcm", type=float, default=1.5)
+    parser.add_argument("--threshold", type=float, default=None, help="VDDA logic threshold, V")
     args = parser.parse_args(argv)
     waves_path = args.waves or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
 
@@ -176,18 +304,40 @@ def main(argv=None):
         time = column(waves, "time")
         threshold = args.threshold
         if threshold is None:
-            threshold = float(os.environ.get("SIGNOFF_VDD", "3.3")) / 2
+            if "SIGNOFF_VDD" not in os.environ:
+                raise MeasureError("no --threshold and no SIGNOFF_VDD")
+            threshold = float(os.environ["SIGNOFF_VDD"]) / 2
         if args.figure == "tone":
             figures = tone_figures(time, difference(waves, "v(outp)", "v(outn)"), args.frequency, args.start)
         elif args.figure == "settle":
-            hold = difference(waves, "v(xdut.holdp)", "v(xdut.holdn)")
-            figures = settle_figures(time, hold, column(waves, "v(xdut.p3)"), threshold, args.start)
+            hold = difference(waves, *args.held)
+            p3 = column(waves, args.p3)
+            figures = settle_figures(time, hold, p3, threshold, args.start, args.end)
+            if args.droop_step is not None:
+                figures["hold_droop_mv"] = droop_mv(time, hold, p3, threshold, args.droop_step)
         elif args.figure == "glitch":
             output = difference(waves, "v(xdut.folp)", "v(xdut.foln)")
             figures = {"glitch_mv": glitch_mv(time, output, column(waves, "v(xdut.p2)"),
-                                              column(waves, "v(xdut.p3)"), threshold, args.start)}
+                                              column(waves, args.p3), threshold, args.start)}
+        elif args.figure == "startup":
+            plus, minus = column(waves, "v(vdacp)"), column(waves, "v(vdacn)")
+            signals = [(plus + minus) / 2, plus - minus, column(waves, "v(folp)"), column(waves, "v(foln)")]
+            figures = {"startup_us": startup_us(time, signals, args.start)}
         else:
-            figures = wake_figures(time, difference(waves, "v(outp)", "v(outn)"), args.start)
+            if args.step is None:
+                raise MeasureError("the wake figure needs --step")
+            ready = None
+            ready_threshold = None
+            if args.ready != "none":
+                ready = column(waves, args.ready)
+                if "SIGNOFF_VDDD" not in os.environ:
+                    raise MeasureError("no SIGNOFF_VDDD for the READY threshold")
+                ready_threshold = float(os.environ["SIGNOFF_VDDD"]) / 2
+            plus, minus = column(waves, "v(outp)"), column(waves, "v(outn)")
+            figures = wake_figures(time, plus - minus, args.start, args.step,
+                                   common=(plus + minus) / 2, held=difference(waves, *args.held),
+                                   p3=column(waves, args.p3), ready=ready, threshold=threshold,
+                                   ready_threshold=ready_threshold, vcm=args.vcm)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

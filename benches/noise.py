@@ -59,14 +59,16 @@ def read_totals(path, names):
 
 # ESTIMATE
 
-def estimate(temperature_c, unit, c2, c3, output_stage_v2, ota_reset_band_v2, ota_wide_v2):
-    """Differential in-band noise, V rms: (total, sampled part)."""
+def estimate(temperature_c, unit, c2, c3, output_stage_v2, ota_wide_v2):
+    """Differential in-band noise, V rms: (total, sampled part).
+
+    The chopper moves the OTA's in-band noise to fs/2, so the OTA counts only through its
+    wide-band noise at the hold, which the sampling folds evenly over fs/2.
+    """
     kt = BOLTZMANN * (temperature_c + 273.15)
     array = UNITS * unit
     per_side = 2 * kt * array / c2 ** 2 + kt / c2 + kt / c3
-    transfer_gain = (c2 + array) / c2
-    ota_band_v2 = ota_reset_band_v2 * transfer_gain ** 2
-    sampled_v2 = (2 * per_side + ota_wide_v2) / OVERSAMPLING + ota_band_v2
+    sampled_v2 = (2 * per_side + ota_wide_v2) / OVERSAMPLING
     return math.sqrt(output_stage_v2 + sampled_v2), math.sqrt(sampled_v2)
 
 
@@ -74,7 +76,7 @@ def main():
     run_folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
-        totals = read_totals(run_folder / "run.log", ["output_stage_v2", "ota_reset_band_v2", "ota_wide_v2"])
+        totals = read_totals(run_folder / "run.log", ["output_stage_v2", "ota_wide_v2"])
         unit = cmim_farad("spice/dac_unit.sp", "xcup")
         c2 = cmim_farad("spice/scdac.sp", "xc2p")
         c3 = cmim_farad("spice/th.sp", "xc3p")
@@ -82,7 +84,7 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 2
     total, sampled = estimate(temperature, unit, c2, c3, totals["output_stage_v2"],
-                              totals["ota_reset_band_v2"], totals["ota_wide_v2"])
+                              totals["ota_wide_v2"])
     print(f"output_stage_uvrms = {1e6 * math.sqrt(totals['output_stage_v2']):.4g}")
     print(f"sampled_uvrms = {1e6 * sampled:.4g}")
     print(f"noise_uvrms = {1e6 * total:.4g}")

@@ -1,4 +1,4 @@
-recsdac noise: .noise of the output stages and of the OTA in its transfer phase
+recsdac noise: .noise of the output stages and of the chopped OTA in its transfer phase
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vss vss 0 0
@@ -24,6 +24,8 @@ vp2d p2d 0 {vdd}
 vp2db p2db 0 0
 vp3 p3 0 {vdd}
 vp3b p3b 0 0
+vch ch 0 {vdd}
+vchb chb 0 0
 vdh0 dh0 0 {vdd}
 vdh1 dh1 0 {vdd}
 vdh2 dh2 0 {vdd}
@@ -105,36 +107,15 @@ xdac
 + dhb0 dhb1 dhb2 dhb3 dhb4 dhb5 dhb6 dhb7 dhb8 dhb9 dhb10 dhb11 dhb12 dhb13 dhb14 dhb15 dhb16
 + dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
 + p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm sump sumn vdacp vdacn vdda vss scdac
-xcore sump sumn vdacp vdacn holdp_t holdn_t vcm p1 p1b p2 p2b p3 p3b ib_ota_t ben benb vdda vss core
+xcore sump sumn vdacp vdacn holdp_t holdn_t vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota_t ben benb vdda vss core
 xhold_t holdp_t holdn_t folp_t foln_t vcm hcm hcmb ib_fol1_t ib_fol2_t ben benb vdda vss th
 rdcp sump vdacn 1g noisy=0
 rdcn sumn vdacp 1g noisy=0
+* The CMFB's control node holds only charge, so in DC it drifts to the clamp's leakage level. A
+* servo behind a large inductor sets the level that the switched refresh reaches.
+bservo servo 0 v = v(xcore.vbn) + (v(vdacp) + v(vdacn))/2 - v(vcm)
+lservo servo xcore.cmc 1g
 xfilter_t folp_t foln_t outp_t outn_t hcm hcmb ib_flt1_t ib_flt2_t ben benb vdda vss sk
-
-* OTA IN RESET
-* The in-band OTA noise is taken in P1, where the OTA sits in unity feedback and the summing
-* nodes carry no integrated leakage, and is scaled up to the transfer noise gain afterwards.
-vp1_r p1_r 0 {vdd}
-vp1b_r p1b_r 0 0
-vp1d_r p1d_r 0 {vdd}
-vp1db_r p1db_r 0 0
-vp2_r p2_r 0 0
-vp2b_r p2b_r 0 {vdd}
-vp2d_r p2d_r 0 0
-vp2db_r p2db_r 0 {vdd}
-vp3_r p3_r 0 0
-vp3b_r p3b_r 0 {vdd}
-iibias_reset 0 ibias_reset 10u
-xbias_reset ibias_reset ben benb ib_ota_r ib_fol1_r ib_fol2_r ib_flt1_r ib_flt2_r ib_dly1_r ib_dly2_r vdda vss bias
-xdac_reset
-+ dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dh9 dh10 dh11 dh12 dh13 dh14 dh15 dh16 dh17 dh18 dh19
-+ dh20 dh21 dh22 dh23 dh24 dh25 dh26 dh27 dh28 dh29
-+ dhb0 dhb1 dhb2 dhb3 dhb4 dhb5 dhb6 dhb7 dhb8 dhb9 dhb10 dhb11 dhb12 dhb13 dhb14 dhb15 dhb16
-+ dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
-+ p1_r p1b_r p1d_r p1db_r p2_r p2b_r p2d_r p2db_r vrefp vrefn vcm sump_r sumn_r vdacp_r vdacn_r vdda vss scdac
-xcore_reset sump_r sumn_r vdacp_r vdacn_r holdp_r holdn_r vcm p1_r p1b_r p2_r p2b_r p3_r p3b_r ib_ota_r ben benb vdda vss core
-xhold_reset holdp_r holdn_r folp_r foln_r vcm hcm hcmb ib_fol1_r ib_fol2_r ben benb vdda vss th
-xfilter_reset folp_r foln_r outp_r outn_r hcm hcmb ib_flt1_r ib_flt2_r ben benb vdda vss sk
 
 .include spice/scdac.sp
 .include spice/core.sp
@@ -146,12 +127,8 @@ noise v(outp,outn) vin dec 50 20 24k
 setplot noise2
 let output_stage_v2 = onoise_total^2
 print output_stage_v2
-noise v(vdacp_r,vdacn_r) vin dec 50 20 24k
-setplot noise4
-let ota_reset_band_v2 = onoise_total^2
-print ota_reset_band_v2
 noise v(holdp_t,holdn_t) vin dec 20 24k 10g
-setplot noise6
+setplot noise4
 let ota_wide_v2 = onoise_total^2
 print ota_wide_v2
 .endc

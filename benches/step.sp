@@ -1,11 +1,11 @@
-recsdac step: code 0, then code 30 from the 11th clock
+recsdac step: code 0, then code 30 from the 11th clock and code 26 from the 47th
 .include benches/harness.inc
 .include benches/static_control.inc
 .include spice/recsdac.sp
 .include benches/dut.inc
 .model stream d_source(input_file="$ROOT/build/streams/step.txt")
 
-.tran 1n 7.5u 0 0.5n uic
+.tran 1n 8.3u 0 0.5n uic
 .control
 save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3)
 run

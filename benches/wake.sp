@@ -1,9 +1,9 @@
-recsdac wake: EN at 0.5 us, code 15 with DWA, sequencer in d_cosim
+recsdac wake: EN at 0.5 us, code 15 with DWA, a step to code 16 at 12.14 us, sequencer in d_cosim
 .include benches/harness.inc
 .include benches/soc_reference.inc
 .include spice/recsdac.sp
 .include benches/dut.inc
-.model stream d_source(input_file="$ROOT/build/streams/code15.txt")
+.model stream d_source(input_file="$ROOT/build/streams/wake.txt")
 
 * RESET AND ENABLE
 vrst_n rst_n_source 0 pwl(0 0 200n 0 200.3n {vddd})
@@ -27,14 +27,15 @@ rhold_cm hold_cm_source hold_cm 1k
 rready ready_source ready 1k
 cready ready 0 10f
 
-* WAKE releases the outputs 64 clocks after EN is seen, near 11.3 us, and the last 2 us give the
-* settled value, so 16 us holds the release, the settling and that window at a third less CPU than 24 us.
-.tran 1n 16u 0 0.5n uic
+* WAKE releases the outputs 25 clocks after BIAS_REQ, near 5 us. The output common mode rises
+* 1.5 V through both filter sections and settles by about 9 us at ss_cold, the code steps from 15
+* to 16 at 12.14 us, and the last 2.2 us read the step.
+.tran 1n 14.4u 0 0.5n uic
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3) v(ready)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(outp) v(outn)
+wrdata waves.txt v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3) v(ready)
 .endc
 .end

@@ -129,3 +129,132 @@ shows it.
        the excursion is read from the unaveraged differential output. A test with that pulse
        requires 20 mV.
      - ``wake`` and ``rewake`` benches; ``test_wake_excursion_sees_a_short_pop``
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists and waves, and its blocks were run on their own with
+20 fixed-seed mismatch samples at tt (schematic). The revised plan was then read twice more, each
+time by one reviewer with no part in it, working cases by hand against the kit's device figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The OTA's offset is 1.8 mV sigma alone and 2.9 mV in place, 5.4 mV at the hold after the
+       SC-DAC's noise gain of 1.88, almost all of the chain's offset. Its 0.4 um pair is ruled by
+       length mismatch, and a longer pair settles too slowly (#22).
+     - serious
+     - The OTA is chopped at fs/2 inside the return-to-zero reset, with input and output switches
+       in core.
+     - ``offset`` bench (static part 5.38 to 0.13 mV sigma), ``wake_excursion_mismatch``
+   * - 15
+     - The follower slewed at 5 V/us rising and 12 V/us falling and overshot 176 mV. Its input
+       charge moved the held node by 70 to 200 mV in the holds after the full-scale step, and the
+       first hold read 0.178 % off at ff_hot.
+     - serious
+     - The op-amp's NMOS sources carry twice the tail (``fold=2``), the followers run three tail
+       units, and a follower bench checks the step.
+     - ``settle`` at every corner, ``follower`` bench with ``hold_droop_follower``
+   * - 16
+     - At code 15 the nominal chain is symmetric, so wake_us reads 0 us and a chain that never
+       wakes passes.
+     - serious
+     - The wake figure also requires the output common mode within 50 mV of VCM, READY high, P3
+       pulsing after the release, and a live code step from 15 to 16 seen on the held node and
+       the output.
+     - ``wake``, ``rewake``; tests on the waves of a dead chain and of one that never releases
+   * - 17
+     - The noise deck took its operating point from ngspice's transient fallback at every corner.
+     - moderate
+     - A servo behind a large inductor sets the CMFB control node, and the P1 copy with floating
+       hold nodes is gone.
+     - ``noise`` (DC by gmin stepping)
+   * - 18
+     - The sequencer's 58 kit cells leak 2.1 uA from VDDD at ff, 125 C, and pd_current read 2.34 uA.
+     - serious
+     - The state machine sits behind a thick-oxide header with its outputs clamped. Only the EN
+       synchroniser, a power latch and the clamps stay on.
+     - ``pd_current`` at ff_hot
+   * - 19
+     - A whole-chain microsecond costs 95 s of one core and CI took 57 to 137 minutes.
+     - serious
+     - The clock generator takes each phase from one gate and one driver, and the WAKE count comes
+       from the measured start-up (25 clocks instead of 64).
+     - ``clkgen`` bench (time points a clock), CI wall time in the README
+   * - 20
+     - With the outputs joined, the op-amps' start still shows 3 to 6 mV of differential.
+     - moderate
+     - A VCM precharge of every filter node was built and measured, and made the excursion worse
+       (12.8 to 22.6 mV over five samples against 1.4 to 5.7 mV with the joins alone), so the joins
+       stay. Open.
+     - ``rewake`` with mismatch; ``filter_precharge`` in signoff/pending
+   * - 21
+     - The follower target was set on 0.83 V, while each side moves 1.667 V in the full-scale step.
+     - serious
+     - Targets restated on the real step. The settle row sizes the follower and a droop row guards
+       the 4-code step.
+     - ``settle``, ``hold_droop_mv``, ``hold_droop_follower``
+   * - 22
+     - A 1 um input pair drops the transfer loop to 30 to 40 MHz and settles in 73 to 96 ns at ss,
+       125 C, against a 65 ns window.
+     - serious
+     - Chopping instead of a longer pair; the pair stays 1800/0.4 um.
+     - ``settle``, ``pm_ota``
+   * - 23
+     - The OUTP-OUTN join holds only about 15 % of a difference against the op-amps' 10 Ohm, so a
+       0.3 % mismatch of the sections gives 2.4 mV sigma as the common mode steps 1.5 V.
+     - serious
+     - As #20. The middle and input joins keep both sections on the same input while hold_cm is
+       high.
+     - ``wake_excursion_mismatch``, ``rewake``
+   * - 24
+     - With hold_cm stuck high the chain parks at 0 V differential and every wake row passes.
+     - serious
+     - As #16.
+     - ``test_wake_fails_on_a_chain_that_never_releases``
+   * - 25
+     - Nine wake runs of 17 us at 50 s/us do not fit 30 minutes on 8 cores.
+     - moderate
+     - The WAKE count is 25 clocks. The wake run is 14.4 us, because the output common mode still
+       rises 1.5 V through the filter and settles by about 9 us at ss_cold.
+     - CI wall time
+   * - 26
+     - Switches outside the choppers (4.2 mV sigma of the 5.4 mV) keep their sign, so a chopped
+       chain would still sit at 4.3 mV sigma.
+     - serious
+     - The C2 reset switches sit inside the choppers, and the offset bench splits the static and
+       chopped parts.
+     - ``offset_static`` (3 mV at 3 sigma)
+   * - 27
+     - Input chopper switches of transmission-gate size cost 16 and 29 degrees and four times the
+       OTA's thermal noise.
+     - serious
+     - 90/90 um switches, R_on (C_g + C_j) of about 0.2 ns at ss_hot; both loops read in both chop
+       states.
+     - ``pm_ota`` (at least 76 deg), ``noise``
+   * - 28
+     - The held values alternate by twice the chopped offset, so settle reads 0.41 % at one sigma
+       when the first and final holds are an odd number of clocks apart.
+     - serious
+     - The final hold is taken in the same chop phase as the first, in the measurement and in the
+       model's parameters.
+     - ``settle``; ``test_settle_takes_the_final_hold_in_the_same_chop_phase``
+   * - 29
+     - After the live 15 to 16 step the filter reaches only 73 % in 2 us at ss, -40 C.
+     - moderate
+     - The 5 % check is read on the held node two clocks later, and the output needs only half
+       the step within 2 us.
+     - ``wake``, ``rewake``
+   * - 30
+     - A divide-by-two with its own non-overlap and drivers adds 12 to 15 transitions a clock.
+     - moderate
+     - The chop phase is a latch open during P2 and a set-reset stage gated by P1, one gate from
+       P1's edge.
+     - ``clkgen_chop`` (one change a clock)

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first transistor cut, with its cause and the fix that is now in
-the design. Figures are from schematic simulations at the corner named.
+Each failure met while building the transistor cuts, with its cause and the fix that is now in the
+design. Figures are from schematic simulations at the corner named.
 
 OTA, CMFB and SC-DAC
 --------------------
@@ -22,6 +22,20 @@ OTA, CMFB and SC-DAC
 - **Transfer settling marginal at ss_hot** (0.095 %, and 0.092 % with t_dg at 55 ns). The input pair
   went from 800/0.5 um through 1200/0.4 um to 1800/0.4 um in weak inversion, raising gm at tt from
   6.5 to 9.1 mS. The worst case is now 0.060 % at ss_hot with t_dg at 55 ns.
+
+- **Reset residue after the chopper went in.** With the C2 reset inside the choppers, C2
+  discharges through an input switch, a reset switch and an output switch in series. The first cut
+  had 207 Ohm and 4.7 ns there, which left 1.23 mV of residue at the end of P1 at ss_hot and a first
+  hold 0.19 % off in the core step bench. The output switches went to 180 um and the reset switches
+  to 160/320 um, 139 Ohm in all, and the residue fell to 0.036 mV. A larger variant (reset 240/480
+  um) gave the same settling, so it was not taken.
+- **Core step bench 0.091 % off at ss_hot** (tightest phases of the budget, P3 high 65 ns, t_dg 51 ns,
+  final hold in the same chop phase). The unchopped core reads 0.078 % in the same bench, so the
+  chopper is not the cause. The transfer loop's 25 MHz at ss_hot sets it. The chain's own settle row
+  reads the whole track window and is held at every corner, so this bench stays a design check.
+- **Sixteen AC runs in the loops bench.** Each re-solved the operating point, which took minutes at
+  ss_cold. The four OTA copies (reset and transfer, chop straight and swapped) now have their own
+  references and one injection drives all four, so the deck makes four AC runs.
 
 Op-amp, track-and-hold and filter
 ---------------------------------
@@ -52,8 +66,42 @@ Op-amp, track-and-hold and filter
   switch to even that out. The op-amp outputs now park at VSS in power-down, and the filter's middle
   and input nodes are joined too while hold_cm is high.
 
+- **Follower still slow and clipping with three times the tail current.** The summing circuit's
+  NMOS sources carried about the PMOS tail current, so one branch cut off during a full-scale slew.
+  The pair on the held side then left saturation and its gate charge went onto C3 (up to 380 mV of
+  kick in the follower bench). The op-amp cell got a ``fold`` parameter that sizes those sources at
+  twice the tail. The followers now use ``tails=3 fold=2`` with Miller capacitors at 0.75 of the
+  filter op-amp's, and slew at about 40 V/us rising and 25 V/us falling.
+- **Gain margin of 0.4 dB at ss_cold with an rhigh nulling resistor.** rhigh moves about 2.5 to 1
+  over the corners. The Miller capacitors now have small MOS gates in series, which gave 2.4 dB at
+  ss_cold in the earlier sizing (not read again on the final one).
+- **Filter precharge made the wake-up worse.** Switches from VCM on every capacitor node of both
+  sections and both outputs, closed while hold_cm and bias_en are high, gave 12.8 to 22.6 mV of
+  excursion in five mismatch samples of the ``rewake`` bench at tt, against 1.4 to 5.7 mV with the
+  joins alone. While the bias ramps, the op-amps swing their outputs from about 1.0 V to 0.5 V and
+  back to 1.5 V against the 1 kOhm switches, and the two sides differ by about 20 mV during those
+  swings. The joins stay, and the precharge is an open item.
+
 Bias, level shifters, clock generator and sequencer
 ---------------------------------------------------
+
+- **Glitch on the P1 delay's reset at CLK falling.** The clock shifter's inverted output leads the
+  true one by about 1 ns there, and a ramp reset taken from it pulled the P1 gate low while P2 was
+  high. The reset now comes from an inverter of the true clock.
+- **P3 63.7 ns wide at sf, -40 C, VDDA 3.6 V, VDDD 1.08 V** with the first rebuilt clkgen (64.1 ns
+  with the old one). The ramp's trip point sits near VDDA/2 and rises at sf, and the MIM corner adds
+  to it. The P1 ramp capacitor is smaller, the ramp starts at P2 falling, and P1 follows P2 rather
+  than P2D. P3 is now 66.3 ns there.
+- **P1D to P2 gap of 1.74 to 2.0 ns at sf and fs, -40 C.** P2 started from P1DB, which leads P1D when
+  one device type is fast. P2 now waits for P1D through an inverter that trips near 1 V.
+- **Switched sequencer rail at 0.78 V at ff_hot** behind a 20 um header. The header is now 80 um with
+  600 fF on the rail.
+- **Hierarchy lost in synthesis.** Yosys's read_slang flattens by default, so the switched core had
+  no boundary. synth.tcl now keeps the hierarchy. Yosys then merged equal flops into one net under
+  two port names, so the RTL keeps one register for each output pair.
+- **Sequencer bench stopped at ss_cold** with 'timestep too small' when the header switches on under
+  trap, after a failed operating point. The bench ramps its supplies from zero with uic and runs
+  under gear.
 
 - **Level-shifter leakage at ff_hot.** Thin-oxide devices on the VDDD side leaked about 16 nA a
   shifter (0.53 uA for 34), and a longer channel leaked more. The VDDD side now uses thick-oxide
@@ -98,6 +146,27 @@ Whole chain and benches
   chgtol 1e-16 and abstol 1e-13 ran twice as fast and finished 2 us, then failed at 4.9 us of the
   7.5 us step. Only gear at reltol 1e-4 has finished every run, so it stays. KLU gave the same
   full-scale figure to six digits with a fifth less CPU, and every whole-chain deck now uses it.
+- **'timestep too small' came from long steps into the clock edges.** Between edges the step grew
+  to the decks' 2 ns limit. When such a step landed on the trip of the P1 delay or on the P2
+  edge, ngspice failed to converge there even after cutting the step to 2.5e-21 s, with KLU or
+  Sparse, any pivot tolerance, gmin or itl4. Capped at 0.5 ns, the step deck at tt ran with a
+  truncation bound of xtrtol 50, where caps of 1 and 2 ns failed at 0.37 and 0.52 us. The
+  whole-chain decks now use trap at reltol 1e-4 with xtrtol 50 and steps of at most 0.5 ns. The
+  7.5 us step deck then took 12 to 13 minutes at each corner instead of 29 to 32 (eight runs on
+  eight cores), with about 520 time points a clock instead of 1,080. Full scale agreed to four
+  digits, and settle to within 0.01 % (table, schematic, ``signoff sim`` of the step deck).
+
+  =======  ====================  =======================  =======================
+  Corner   gear, xtrtol 7, 2 ns  gear, xtrtol 50, 0.5 ns  trap, xtrtol 50, 0.5 ns
+  =======  ====================  =======================  =======================
+  tt       0.086 %               0.085 %                  0.085 %
+  ss_cold  0.048 %               0.039 %                  0.047 %
+  ss_hot   0.047 %               0.049 %                  0.054 %
+  ff_hot   0.173 %               0.175 %                  0.178 %
+  =======  ====================  =======================  =======================
+
+  The first column is from the CI run of the earlier revision. We take 0.01 % as the resolution
+  of the settle figure in these decks.
 - **Whole-chain cost set by the clock generator.** clkgen and bias alone, with the 30 data
   shifters, took 880 time points a clock in the first microsecond of the step deck at tt (gear,
   reltol 1e-4), against 990 for the whole chain. The points come from the many inverter and
@@ -114,6 +183,14 @@ Whole chain and benches
 - **Full-scale output read 1.578 V at ss_cold.** The step run had been cut to 6 us to save CPU,
   which left the filter (poles at 251 kHz there) only 3.4 us between the step and the averaging
   window. The run is now 7.5 us and the window starts 5 us after the step (1.650 V at ss_cold).
+- **Noise deck without a DC solution.** Gmin and source stepping failed at every corner and the
+  operating point came from ngspice's transient fallback. Two nodes floated. The copy frozen in P1
+  had its hold capacitors cut off by the open gates and the hold switches, and the CMFB control node
+  of every core copy holds only charge, so in DC it drifted to the clamp's leakage level (0.04 V)
+  and the OTA output sat at 2.64 V instead of VCM. The P1 copy is gone, because the chopper moves the
+  OTA's in-band noise to fs/2, and a servo behind a 1 GH inductor gives the control node the level
+  that the switched refresh reaches. The deck now converges by dynamic gmin stepping, the OTA
+  output sits at VCM, and a corner takes 11 s instead of about 3 minutes.
 - **Sallen-Key loop margin read a turn off.** The section's capacitive feed-forward makes the
   unwrapped phase step by a full turn, so the loops bench reduces the phase at crossover to one turn.
 

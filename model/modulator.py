@@ -75,7 +75,11 @@ def rotate(codes, start=0):
 # SIGNALS
 
 def tone(amplitude_dbfs, frequency, cycles, phase=0.0):
+    # The amplitude is checked here because a short record can miss the sine's peak.
     amplitude = FULL_SCALE_DBFS * 10.0 ** (amplitude_dbfs / 20.0)
+    if amplitude > STABLE_AMPLITUDE:
+        raise StreamError(
+            f"tone amplitude {amplitude:.4f} exceeds the stable range {STABLE_AMPLITUDE}")
     time = np.arange(cycles) / CLOCK_HZ
     return amplitude * np.sin(2.0 * math.pi * frequency * time + phase)
 
@@ -83,6 +87,21 @@ def tone(amplitude_dbfs, frequency, cycles, phase=0.0):
 def step_codes(first, second, cycles_first, cycles):
     codes = np.full(cycles, second, dtype=int)
     codes[:cycles_first] = first
+    return codes
+
+
+def staircase(levels, cycles):
+    """Codes held for given clock counts; levels is a list of (code, clocks), the last runs on."""
+    codes = np.empty(cycles, dtype=int)
+    start = 0
+    for code, clocks in levels:
+        if clocks < 1:
+            raise StreamError("every level needs at least one clock")
+        codes[start:start + clocks] = code
+        start += clocks
+    if start > cycles:
+        raise StreamError(f"the levels take {start} clocks, more than {cycles}")
+    codes[start:] = levels[-1][0]
     return codes
 
 
@@ -112,11 +131,15 @@ def parse(argv):
     kind.add_argument("--tone", nargs=2, type=float, metavar=("DBFS", "HZ"))
     kind.add_argument("--code", type=int, help="constant code through DWA")
     kind.add_argument("--step", nargs=3, type=int, metavar=("FROM", "TO", "AFTER"))
+    kind.add_argument("--levels", nargs="+", type=int, metavar="CODE CLOCKS",
+                      help="code and clock count pairs, the last code runs to the end")
     parser.add_argument("--phase", type=float, default=0.0, help="tone phase, rad")
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
     if args.cycles < 1:
         parser.error("--cycles must be positive")
+    if args.levels is not None and len(args.levels) % 2:
+        parser.error("--levels takes pairs of code and clock count")
     return args
 
 
@@ -127,6 +150,9 @@ def main(argv=None):
             codes = modulate(tone(args.tone[0], args.tone[1], args.cycles, args.phase), args.seed)
         elif args.code is not None:
             codes = np.full(args.cycles, args.code, dtype=int)
+        elif args.levels is not None:
+            pairs = list(zip(args.levels[::2], args.levels[1::2]))
+            codes = staircase(pairs, args.cycles)
         else:
             first, second, after = args.step
             codes = step_codes(first, second, after, args.cycles)

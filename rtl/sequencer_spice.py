@@ -32,19 +32,26 @@ def net_names(module):
     return names
 
 
-def convert(netlist, spice_library, top, supply, ground):
-    module = netlist["modules"][top]
-    orders = cell_pin_orders(spice_library)
+def subcircuit(netlist, name, orders, supply, ground, switched):
+    """Write one module as a subcircuit of kit cells and of the modules below it."""
+    module = netlist["modules"][name]
     names = net_names(module)
 
     ports = []
-    for name, port in module["ports"].items():
+    for port_name, port in module["ports"].items():
         if len(port["bits"]) != 1:
-            raise ValueError(f"port {name} is not split into single bits")
+            raise ValueError(f"port {port_name} of {name} is not split into single bits")
         ports.append(names[port["bits"][0]])
 
-    lines = [f".subckt {top} {' '.join(ports)} {supply} {ground}"]
+    lines = [f".subckt {spice_name(name)} {' '.join(ports)} {supply} {ground}"]
+    children = []
     for instance, cell in module["cells"].items():
+        if cell["type"] in netlist["modules"] and cell["type"] not in orders:
+            child = netlist["modules"][cell["type"]]
+            nodes = [names[cell["connections"][pin][0]] for pin in child["ports"]]
+            lines.append(f"x{spice_name(instance)} {' '.join(nodes)} {switched} {ground} {spice_name(cell['type'])}")
+            children.append(cell["type"])
+            continue
         if cell["type"] not in orders:
             raise ValueError(f"cell {cell['type']} is not in the kit's SPICE library")
         nodes = []
@@ -59,7 +66,31 @@ def convert(netlist, spice_library, top, supply, ground):
                     raise ValueError(f"pin {pin} of {instance} is unconnected or constant")
                 nodes.append(names[bits[0]])
         lines.append(f"x{spice_name(instance)} {' '.join(nodes)} {cell['type']}")
-    lines.append(f".ends {top}")
+    return lines, children
+
+
+def convert(netlist, spice_library, top, supply, ground, header_gate):
+    orders = cell_pin_orders(spice_library)
+    switched = f"{supply}_switched"
+    lines, children = subcircuit(netlist, top, orders, supply, ground, switched)
+
+    # SWITCHED RAIL
+    # Every module below the top sits on one rail behind a thick-oxide header, whose gate
+    # the top's always-on logic drives. With 1.08 V of gate drive the header alone would let
+    # the rail dip by half a volt while the counter flops switch, so a MIM capacitor on the
+    # rail supplies the clock edges.
+    if children:
+        if header_gate not in net_names(netlist["modules"][top]).values():
+            raise ValueError(f"the top has no net {header_gate} for the header's gate")
+        lines.append(f"xheader {switched} {header_gate} {supply} {supply} sg13_hv_pmos w=80u l=0.45u ng=4")
+        lines.append(f"xcswitched {switched} {ground} cap_cmim w=20u l=20u")
+    lines.append(f".ends {spice_name(top)}")
+
+    for child in dict.fromkeys(children):
+        child_lines, grandchildren = subcircuit(netlist, child, orders, "vdd", ground, "vdd")
+        if grandchildren:
+            raise ValueError(f"{child} has modules of its own, which would share its rail")
+        lines += [""] + child_lines + [f".ends {spice_name(child)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -71,10 +102,11 @@ def main():
     parser.add_argument("--top", default="sequencer")
     parser.add_argument("--supply", default="vddd")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--header-gate", default="header_n", help="always-on net that switches the header")
     arguments = parser.parse_args()
 
     netlist = json.loads(Path(arguments.netlist).read_text())
-    text = convert(netlist, arguments.library, arguments.top, arguments.supply, arguments.ground)
+    text = convert(netlist, arguments.library, arguments.top, arguments.supply, arguments.ground, arguments.header_gate)
     Path(arguments.output).write_text(text)
     return 0
 

@@ -6,11 +6,12 @@ file mkdir $out
 
 # READ
 read_liberty -lib $liberty
-read_slang rtl/sequencer.sv --top sequencer
+read_slang rtl/sequencer.sv --top sequencer --keep-hierarchy
 hierarchy -check -top sequencer
 
 # MAP
-synth -top sequencer -flatten
+# The core keeps its own module, because it sits on the switched rail.
+synth -top sequencer
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean -purge

@@ -4,15 +4,15 @@ xmn y a vss vss sg13_hv_nmos w={wn} l={nlength} ; size set per instance
 xmp y a vdda vdda sg13_hv_pmos w={wp} l={plength} ; size set per instance
 .ends clkgen_inv
 
-.subckt clkgen_nand2 a b y vdda vss
-xmna y a mid vss sg13_hv_nmos w=1.6u l=0.45u ; stack of two, drives one small inverter
-xmnb mid b vss vss sg13_hv_nmos w=1.6u l=0.45u ; stack of two
-xmpa y a vdda vdda sg13_hv_pmos w=2u l=0.4u ; balances the stacked pull-down
-xmpb y b vdda vdda sg13_hv_pmos w=2u l=0.4u ; balances the stacked pull-down
+.subckt clkgen_nand2 a b y vdda vss wn=1.6u wp=2u
+xmna y a mid vss sg13_hv_nmos w={wn} l=0.45u ; stack of two
+xmnb mid b vss vss sg13_hv_nmos w={wn} l=0.45u ; stack of two
+xmpa y a vdda vdda sg13_hv_pmos w={wp} l=0.4u ; balances the stacked pull-down
+xmpb y b vdda vdda sg13_hv_pmos w={wp} l=0.4u ; balances the stacked pull-down
 .ends clkgen_nand2
 
 .subckt clkgen_nand3 a b c y vdda vss
-xmna y a mid1 vss sg13_hv_nmos w=2.4u l=0.45u ; stack of three, drives one small inverter
+xmna y a mid1 vss sg13_hv_nmos w=2.4u l=0.45u ; stack of three, drives the P3 drivers
 xmnb mid1 b mid2 vss sg13_hv_nmos w=2.4u l=0.45u ; stack of three
 xmnc mid2 c vss vss sg13_hv_nmos w=2.4u l=0.45u ; stack of three
 xmpa y a vdda vdda sg13_hv_pmos w=2u l=0.4u ; balances the stacked pull-down
@@ -20,10 +20,21 @@ xmpb y b vdda vdda sg13_hv_pmos w=2u l=0.4u ; balances the stacked pull-down
 xmpc y c vdda vdda sg13_hv_pmos w=2u l=0.4u ; balances the stacked pull-down
 .ends clkgen_nand3
 
+* y is low while a and b are both high or c is high.
+.subckt clkgen_aoi21 a b c y vdda vss
+xmna y a mid vss sg13_hv_nmos w=1u l=1.2u ; long, sets the P1D to P2 gap
+xmnb mid b vss vss sg13_hv_nmos w=1u l=1.2u ; long, sets the P1D to P2 gap
+xmnc y c vss vss sg13_hv_nmos w=1u l=0.45u ; only holds P2 while P3 is high
+xmpa up a vdda vdda sg13_hv_pmos w=3u l=0.4u
+xmpb up b vdda vdda sg13_hv_pmos w=3u l=0.4u
+xmpc y c up vdda sg13_hv_pmos w=1.5u l=0.8u ; slowed, sets the P3 to P2 gap
+.ends clkgen_aoi21
+
 .subckt clkgen clk clk_en bias_en hold_cm vdda vddd vss d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 ib_dly1 ib_dly2
 + p1 p1b p1d p1db p2 p2b p2d p2db p3 p3b ben benb hcm hcmb
 + dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dh9 dh10 dh11 dh12 dh13 dh14 dh15 dh16 dh17 dh18 dh19 dh20 dh21 dh22 dh23 dh24 dh25 dh26 dh27 dh28 dh29
 + dhb0 dhb1 dhb2 dhb3 dhb4 dhb5 dhb6 dhb7 dhb8 dhb9 dhb10 dhb11 dhb12 dhb13 dhb14 dhb15 dhb16 dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
++ ch chb
 
 * CLOCK INPUT
 * The clock is inverted before its shifter so that a disabled shifter parks the internal clock high.
@@ -74,18 +85,20 @@ xlsd28 d28 clk_en dh28 dhb28 vdda vddd vss level_shifter
 xlsd29 d29 clk_en dh29 dhb29 vdda vddd vss level_shifter
 
 * P1 DELAY
-* The ramp charges only while P2D is low, so the P3, P2 and P2D fall times do not shorten P1.
+* The ramp charges only while P2 is low, so the P3 and P2 fall times do not shorten P1.
 xmref1 ib_dly1 ib_dly1 vdda vdda sg13_hv_pmos w=8u l=4u ; long for mirror accuracy at 10 uA
 xmoff1 ib_dly1 ben vdda vdda sg13_hv_pmos w=0.4u l=0.4u ; only parks the mirror gate at VDDA in power-down
-xmsw1 src1 p2d vdda vdda sg13_hv_pmos w=2u l=0.4u ; 10 uA at a few mV
+xmsw1 src1 p2 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 10 uA at a few mV
 xmsrc1 ramp1 ib_dly1 src1 vdda sg13_hv_pmos w=8u l=4u ; matches the reference diode
-xmrst1 ramp1 rst1 vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp within the low half of CLK
-xcr1 ramp1 vss cap_cmim w=9.6u l=9.6u ; 138 fF, with ~20 fF of gates and junctions 10 uA reaches the trip point in ~32 ns
+* The reset follows ck through its own inverter rather than the shifter's ckb, which leads ck by
+* up to a nanosecond at CLK falling and would pulse ab low while P2 is high.
+xckn ck ckn vdda vss clkgen_inv wn=0.6u wp=1.5u ; one gate load
+xmrst1 ramp1 ckn vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp within the low half of CLK
+xmpark1 ramp1 cenb vss vss sg13_hv_nmos w=0.6u l=0.45u ; holds the ramp empty while the clock is gated
+xcr1 ramp1 vss cap_cmim w=9.2u l=9.2u ; 127 fF, with ~25 fF of gates and junctions 10 uA reaches the trip point in ~30 ns
 xcwr1 ramp1 vss cparasitic c=5f
-xrst1 ck cen rst1 vdda vss clkgen_nand2
-xtrip1 ramp1 t1b vdda vss clkgen_inv wn=0.6u wp=1.5u ; trips near VDDA/2
-xa ck t1b ab vdda vss clkgen_nand2
-xainv ab a vdda vss clkgen_inv wn=1u wp=2.5u ; three gate loads
+xtrip1 ramp1 t1b vdda vss clkgen_inv wn=0.8u wp=2u ; trips near VDDA/2
+xab ck t1b ab vdda vss clkgen_nand2 ; low from CLK rising until the trip
 
 * P3 DELAY
 xmref2 ib_dly2 ib_dly2 vdda vdda sg13_hv_pmos w=8u l=4u ; long for mirror accuracy at 10 uA
@@ -93,62 +106,70 @@ xmoff2 ib_dly2 ben vdda vdda sg13_hv_pmos w=0.4u l=0.4u ; only parks the mirror 
 * The current runs into the reset switch while P2 is low.
 xmsrc2 ramp2 ib_dly2 vdda vdda sg13_hv_pmos w=8u l=4u ; matches the reference diode
 xmrst2 ramp2 p2b vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp and holds it within ~50 mV of VSS against 10 uA
-xcr2 ramp2 vss cap_cmim w=13u l=13u ; 254 fF, with ~20 fF of gates and junctions 10 uA reaches the trip point in ~43 ns
+xcr2 ramp2 vss cap_cmim w=12.93u l=12.93u ; 251 fF, with ~20 fF of gates and junctions 10 uA reaches the trip point in ~42 ns
 xcwr2 ramp2 vss cparasitic c=5f
 xtrip2 ramp2 t2b vdda vss clkgen_inv wn=0.6u wp=1.5u ; trips near VDDA/2
 xt2 t2b trip2 vdda vss clkgen_inv wn=1u wp=2.5u ; one gate load
 
-* NON-OVERLAP LOGIC
-xp2dn p2d p2dn vdda vss clkgen_inv wn=1u wp=2.5u ; one gate load
-xp1dd1 p1d p1dd1 vdda vss clkgen_inv wn=0.4u wp=1u nlength=1.8u plength=1.8u ; slow stage, keeps P2 at least 2 ns after P1D
-xp1dd2 p1dd1 p1dd2 vdda vss clkgen_inv wn=0.4u wp=1u nlength=1.8u plength=1.8u ; slow stage
-xp1dn p1dd2 p1dn vdda vss clkgen_inv wn=0.4u wp=1u nlength=1.8u plength=1.8u ; slow stage
-xp3d1 p3b p3d1 vdda vss clkgen_inv wn=0.4u wp=1u nlength=1.5u plength=1.5u ; slow stage, keeps P2 at least 1 ns after P3
-xp3d2 p3d1 p3bd vdda vss clkgen_inv wn=0.4u wp=1u nlength=1.5u plength=1.5u ; slow stage
-xq1 a p2dn q1 vdda vss clkgen_nand2
-xx2 ab p1dn x2 vdda vss clkgen_nand2
-xq2 x2 p3bd q2 vdda vss clkgen_nand2
-xq3 trip2 ab hcmb q3 vdda vss clkgen_nand3
+* PHASE LOGIC
+* Each phase is one gate and one driver from the phases it waits for, with no delay chains.
+* P1 may overlap the end of P2D, since both then tie the unit's plates to VCM.
+xq1 t1b p2b q1 vdda vss clkgen_nand2 wn=6u wp=6u ; P1 from the end of P2 to the trip
+* P2 waits for P1D itself through p1dn, since P1DB leads P1D when the NMOS is slow and the PMOS fast.
+xp1dn p1d p1dn vdda vss clkgen_inv wn=2u wp=0.6u plength=1u ; trips near 1 V, adds to the P1D to P2 gap
+xq2 ab p1dn p3 q2 vdda vss clkgen_aoi21 ; P2 from the end of P1D to the end of P3
+xq3 trip2 ab hcmb q3 vdda vss clkgen_nand3 ; P3 from the trip to CLK rising, never with hold_cm
 xcq1 q1 vss cparasitic c=5f
 xcq2 q2 vss cparasitic c=5f
 xcq3 q3 vss cparasitic c=5f
 
 * P1 DRIVERS
-xp1s q1 p1s vdda vss clkgen_inv wn=1u wp=2.5u ; first of three stages into 2 pF
-xp1m p1s p1m vdda vss clkgen_inv wn=4u wp=10u ; taper of four
-xp1l p1m p1 vdda vss clkgen_inv wn=16u wp=40u ; 2 pF in under 2 ns at 3.0 V
-xp1bm q1 p1bm vdda vss clkgen_inv wn=3u wp=7.5u ; first of two stages into 2 pF
-xp1bl p1bm p1b vdda vss clkgen_inv wn=16u wp=40u ; 2 pF in under 2 ns at 3.0 V
+xp1 q1 p1 vdda vss clkgen_inv wn=16u wp=40u ; 2 pF in under 2 ns at 3.0 V
+xq1b q1 q1b vdda vss clkgen_inv wn=3u wp=7.5u ; taper of five
+xp1b q1b p1b vdda vss clkgen_inv wn=16u wp=40u ; 2 pF in under 2 ns at 3.0 V
 
 * P1D DRIVERS
-xp1ds1 p1 p1ds1 vdda vss clkgen_inv wn=0.4u wp=1u nlength=1.5u plength=1.5u ; slow stage sets the P1 to P1D gap
-xp1ds2 p1ds1 p1ds2 vdda vss clkgen_inv wn=0.8u wp=2u nlength=0.8u plength=0.8u ; slow stage, first of three into 1.5 pF
-xp1dm p1ds2 p1dm vdda vss clkgen_inv wn=3u wp=7.5u ; taper of four
-xp1dl p1dm p1d vdda vss clkgen_inv wn=12u wp=30u ; 1.5 pF in under 2 ns at 3.0 V
-xp1dbs p1 p1dbs vdda vss clkgen_inv wn=0.8u wp=2u ; first of three stages into 1.5 pF
-xp1dbm p1dbs p1dbm vdda vss clkgen_inv wn=3u wp=7.5u ; taper of four
-xp1dbl p1dbm p1db vdda vss clkgen_inv wn=12u wp=30u ; 1.5 pF in under 2 ns at 3.0 V
+* P1D follows the later P1B, and its weak pull-down keeps it at least 1 ns behind P1.
+xp1d p1b p1d vdda vss clkgen_inv wn=5u wp=30u nlength=0.9u ; 1.5 pF, falls in ~3 ns
+xp1db p1 p1db vdda vss clkgen_inv wn=12u wp=30u ; 1.5 pF in under 2 ns at 3.0 V
 
 * P2 DRIVERS
-xp2m q2 p2m vdda vss clkgen_inv wn=2u wp=5u ; first of two stages into 1 pF
-xp2l p2m p2 vdda vss clkgen_inv wn=8u wp=20u ; 1 pF in under 2 ns at 3.0 V
-xp2bs q2 p2bs vdda vss clkgen_inv wn=0.6u wp=1.5u ; first of three stages into 1 pF
-xp2bm p2bs p2bm vdda vss clkgen_inv wn=2u wp=5u ; taper of four
-xp2bl p2bm p2b vdda vss clkgen_inv wn=8u wp=20u ; 1 pF in under 2 ns at 3.0 V
+xp2 q2 p2 vdda vss clkgen_inv wn=8u wp=20u ; 1 pF in under 2 ns at 3.0 V
+xq2b q2 q2b vdda vss clkgen_inv wn=2u wp=5u ; taper of four
+xp2b q2b p2b vdda vss clkgen_inv wn=8u wp=20u ; 1 pF in under 2 ns at 3.0 V
 
 * P2D DRIVERS
-xp2ds1 p2 p2ds1 vdda vss clkgen_inv wn=0.4u wp=1u nlength=1.5u plength=1.5u ; slow stage sets the P2 to P2D gap
-xp2ds2 p2ds1 p2ds2 vdda vss clkgen_inv wn=0.8u wp=2u nlength=0.8u plength=0.8u ; slow stage, first of three into 1.5 pF
-xp2dm p2ds2 p2dm vdda vss clkgen_inv wn=3u wp=7.5u ; taper of four
-xp2dl p2dm p2d vdda vss clkgen_inv wn=12u wp=30u ; 1.5 pF in under 2 ns at 3.0 V
-xp2dbs p2 p2dbs vdda vss clkgen_inv wn=0.8u wp=2u ; first of three stages into 1.5 pF
-xp2dbm p2dbs p2dbm vdda vss clkgen_inv wn=3u wp=7.5u ; taper of four
-xp2dbl p2dbm p2db vdda vss clkgen_inv wn=12u wp=30u ; 1.5 pF in under 2 ns at 3.0 V
+xp2d p2b p2d vdda vss clkgen_inv wn=12u wp=30u ; 1.5 pF in under 2 ns at 3.0 V
+xp2db p2 p2db vdda vss clkgen_inv wn=12u wp=30u ; 1.5 pF in under 2 ns at 3.0 V
 
 * P3 DRIVERS
-xp3s q3 p3s vdda vss clkgen_inv wn=0.6u wp=1.5u ; first of three stages into 0.2 pF
-xp3m p3s p3m vdda vss clkgen_inv wn=1u wp=2.5u ; taper of two
-xp3l p3m p3 vdda vss clkgen_inv wn=3u wp=7.5u ; 0.2 pF in well under 2 ns
-xp3bm q3 p3bm vdda vss clkgen_inv wn=1u wp=2.5u ; first of two stages into 0.2 pF
-xp3bl p3bm p3b vdda vss clkgen_inv wn=3u wp=7.5u ; 0.2 pF in well under 2 ns
+xp3 q3 p3 vdda vss clkgen_inv wn=3u wp=7.5u ; 0.2 pF in well under 2 ns
+xq3b q3 q3b vdda vss clkgen_inv wn=0.8u wp=2u ; taper of four
+xp3b q3b p3b vdda vss clkgen_inv wn=3u wp=7.5u ; 0.2 pF in well under 2 ns
+
+* CHOP TOGGLE
+* A latch open during P2 takes ch, and the chop latch below takes its inverse during P1, so
+* the chop phase changes once a clock just after P1 rises. ben low empties t, which parks ch high.
+xmtset t chb tn vss sg13_hv_nmos w=2u l=0.45u ; overpowers the cross-coupled pull-up
+xmtsetp tn p2 vss vss sg13_hv_nmos w=2u l=0.45u
+xmtbset tb ch tbn vss sg13_hv_nmos w=2u l=0.45u ; overpowers the cross-coupled pull-up
+xmtbsetp tbn p2 vss vss sg13_hv_nmos w=2u l=0.45u
+xmtup t tb vdda vdda sg13_hv_pmos w=0.6u l=0.8u ; weak, the set stacks win
+xmtbup tb t vdda vdda sg13_hv_pmos w=0.6u l=0.8u ; weak, the set stacks win
+xmtkeep t tb vss vss sg13_hv_nmos w=0.4u l=1u ; holds the low side between P2 pulses
+xmtbkeep tb t vss vss sg13_hv_nmos w=0.4u l=1u ; holds the low side between P2 pulses
+xmtpark t benb vss vss sg13_hv_nmos w=0.6u l=0.45u ; fixed state in power-down
+xct t vss cparasitic c=3f
+xctb tb vss cparasitic c=3f
+
+* CHOP DRIVERS
+* One gate from P1. The falling side turns on the rising side's pull-up, so ch and chb break before they make.
+xmchset ch t chn vss sg13_hv_nmos w=30u l=0.45u ; 2 pF low in ~1 ns, overpowers the pull-up
+xmchsetp chn p1 vss vss sg13_hv_nmos w=30u l=0.45u
+xmchbset chb tb chbn vss sg13_hv_nmos w=30u l=0.45u ; 2 pF low in ~1 ns, overpowers the pull-up
+xmchbsetp chbn p1 vss vss sg13_hv_nmos w=30u l=0.45u
+xmchup ch chb vdda vdda sg13_hv_pmos w=12u l=0.4u ; 2 pF high in ~4 ns at 3.0 V
+xmchbup chb ch vdda vdda sg13_hv_pmos w=12u l=0.4u ; 2 pF high in ~4 ns at 3.0 V
+xmchkeep ch chb vss vss sg13_hv_nmos w=0.4u l=1u ; holds the low side while P1 is low
+xmchbkeep chb ch vss vss sg13_hv_nmos w=0.4u l=1u ; holds the low side while P1 is low
 .ends clkgen

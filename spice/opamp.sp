@@ -1,4 +1,4 @@
-.subckt opamp inp inn out ib en enb vdda vss tails=1
+.subckt opamp inp inn out ib en enb vdda vss tails=1 fold=1 miller=1 nulling=3
 
 * BIAS FROM THE IB SINK
 xmb0 ib ib vdda vdda sg13_hv_pmos w=20u l=4u ; 10 uA reference diode, 0.3 V overdrive for headroom
@@ -19,32 +19,42 @@ xmb12 nstack nstack vss vss sg13_hv_nmos w=1u l=0.5u ; replica of the output NMO
 
 * INPUT PAIRS
 xm0 ptail ib vdda vdda sg13_hv_pmos w={40u*tails} l=4u ; two units a step of tails, 20 uA each
-xm1 nfold1 inn ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
-xm2 nfold2 inp ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
+xm1 nfold1 inn ptail ptail sg13_hv_pmos w=300u l=4u ; 1200 um2, wide for gm over the folding sources
+xm2 nfold2 inp ptail ptail sg13_hv_pmos w=300u l=4u ; matches xm1
 xm3 ntail nbias vss vss sg13_hv_nmos w={24u*tails} l=12u ; two units a step of tails, 20 uA each
-xm4 pfold1 inn ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
-xm5 pfold2 inp ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
+xm4 pfold1 inn ntail vss sg13_hv_nmos w=150u l=8u ; 1200 um2, the larger NMOS mismatch needs the area
+xm5 pfold2 inp ntail vss sg13_hv_nmos w=150u l=8u ; matches xm4
 
 * SUMMING CIRCUIT
-xm6 pfold1 mirror vdda vdda sg13_hv_pmos w={40u*(tails+2)/3} l=4u ; half the NMOS tail plus the branch, saturated at 0.45 V with the PMOS pair off
-xm7 pfold2 mirror vdda vdda sg13_hv_pmos w={40u*(tails+2)/3} l=4u ; matches xm6
-xm8 mirror pcasc pfold1 vdda sg13_hv_pmos w=20u l=1u ; cascode, low saturation voltage leaves room for the output gate
-xm9 pgate pcasc pfold2 vdda sg13_hv_pmos w=20u l=1u ; cascode, low saturation voltage leaves room for the output gate
-xm10 nfold1 nbias vss vss sg13_hv_nmos w={12u*(tails+1)} l=12u ; half the PMOS tail plus the 10 uA branch; flicker referred to the input falls with 1/L2
-xm11 nfold2 nbias vss vss sg13_hv_nmos w={12u*(tails+1)} l=12u ; matches xm10
-xm12 bottom ncasc nfold1 vss sg13_hv_nmos w=4u l=1u ; cascode, 10 uA
-xm13 ngate ncasc nfold2 vss sg13_hv_nmos w=4u l=1u ; cascode, 10 uA
-xm14 mirror nclass bottom vss sg13_hv_nmos w=6u l=1u ; floating source, twice the class-AB NMOS for the whole branch
+* With fold=2 the NMOS sources carry twice the PMOS tail, so neither branch cuts off while both
+* pairs are fully steered and the slew current is the sum of both tails in either direction.
+xm6 pfold1 mirror vdda vdda sg13_hv_pmos w={40u*tails*fold} l=6u ; long for low gm against the pairs, short enough to keep the mirror pole above the unity gain
+xm7 pfold2 mirror vdda vdda sg13_hv_pmos w={40u*tails*fold} l=6u ; matches xm6
+xm8 mirror pcasc pfold1 vdda sg13_hv_pmos w={20u*tails*(2*fold-1)} l=1u ; cascode, low saturation voltage leaves room for the output gate
+xm9 pgate pcasc pfold2 vdda sg13_hv_pmos w={20u*tails*(2*fold-1)} l=1u ; cascode, low saturation voltage leaves room for the output gate
+xm10 nfold1 nbias vss vss sg13_hv_nmos w={36u*tails*fold} l=18u ; fold times the PMOS tail at the reference W/L, long for low gm against the pairs
+xm11 nfold2 nbias vss vss sg13_hv_nmos w={36u*tails*fold} l=18u ; matches xm10
+xm12 bottom ncasc nfold1 vss sg13_hv_nmos w={4u*tails*(2*fold-1)} l=1u ; cascode, 10 uA a step of tails
+xm13 ngate ncasc nfold2 vss sg13_hv_nmos w={4u*tails*(2*fold-1)} l=1u ; cascode, 10 uA a step of tails
+xm14 mirror nclass bottom vss sg13_hv_nmos w={6u*tails*(2*fold-1)} l=1u ; floating source, twice the class-AB NMOS for the whole branch
 
 * CLASS-AB CONTROL
-xm15 ngate pclass pgate pgate sg13_hv_pmos w=10u l=1u ; matches its replica xmb8
-xm16 pgate nclass ngate vss sg13_hv_nmos w=3u l=1u ; matches its replica xmb11
+xm15 ngate pclass pgate pgate sg13_hv_pmos w={10u*tails*(2*fold-1)} l=1u ; matches its replica xmb8
+xm16 pgate nclass ngate vss sg13_hv_nmos w={3u*tails*(2*fold-1)} l=1u ; matches its replica xmb11
 
 * OUTPUT STAGE
 xm17 out pgate vdda vdda sg13_hv_pmos w=108u l=0.5u ng=12 ; 170 uA quiescent at a gate drive that leaves the cascode saturated
 xm18 out ngate vss vss sg13_hv_nmos w=36u l=0.5u ng=4 ; 170 uA quiescent at a gate drive that leaves the cascode saturated
-xc1 pgate out cap_cmim w=40u l=40u ; 2.4 pF Miller, 6 MHz unity gain with both pairs on
-xc2 ngate out cap_cmim w=40u l=40u ; 2.4 pF Miller, 6 MHz unity gain with both pairs on
+xc1 pgate zp cap_cmim w={40u*sqrt(miller)} l={40u*sqrt(miller)} ; 2.4 pF Miller at miller=1
+xc2 ngate zn cap_cmim w={40u*sqrt(miller)} l={40u*sqrt(miller)} ; 2.4 pF Miller at miller=1
+
+* NULLING GATES
+* Transmission gates set the compensation zero instead of rhigh, because their resistance follows
+* the output devices over the corners, where rhigh spreads by 2.5 to 1 and cost gain margin at ss_cold.
+xrz1 zp vdda out vss sg13_hv_nmos w={nulling*1u} l=1u
+xrz2 zp vss out vdda sg13_hv_pmos w={nulling*2u} l=1u
+xrz3 zn vdda out vss sg13_hv_nmos w={nulling*1u} l=1u
+xrz4 zn vss out vdda sg13_hv_pmos w={nulling*2u} l=1u
 
 * ENABLE
 xme0 ib en vdda vdda sg13_hv_pmos w=1u l=0.4u ; off-state clamp, no speed needed

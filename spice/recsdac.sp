@@ -15,7 +15,7 @@ xclock clk clk_en bias_en hold_cm vdda vddd vss
 + dh20 dh21 dh22 dh23 dh24 dh25 dh26 dh27 dh28 dh29
 + dhb0 dhb1 dhb2 dhb3 dhb4 dhb5 dhb6 dhb7 dhb8 dhb9 dhb10 dhb11 dhb12 dhb13 dhb14 dhb15
 + dhb16 dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
-+ clkgen
++ ch chb clkgen
 
 * SC-DAC
 xdac
@@ -25,8 +25,8 @@ xdac
 + dhb16 dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
 + p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm sump sumn vdacp vdacn vdda vss scdac
 
-* OTA, CMFB AND HOLD GATES
-xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ib_ota ben benb vdda vss core
+* OTA, CHOPPER, CMFB AND HOLD GATES
+xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota ben benb vdda vss core
 
 * HOLD CAPACITORS AND FOLLOWERS
 xhold holdp holdn folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th

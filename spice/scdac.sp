@@ -53,16 +53,10 @@ xtsnp topn p2b sumn vdda sg13_hv_pmos w=200u l=0.4u ng=20 ; mirror of the P side
 xc2p sump vdacn cap_cmim w=122.7u l=122.7u ; 22.6 pF, top plate on the summing node
 xc2n sumn vdacp cap_cmim w=122.7u l=122.7u ; matched to xc2p
 
-* RETURN TO ZERO ON P1
-xrpn sump p1 vdacn vss sg13_hv_nmos w=80u l=0.45u ng=8 ; 65 ohm at ss, 125 C, so C2 discharges with 1.5 ns in P1
-xrpp sump p1b vdacn vdda sg13_hv_pmos w=160u l=0.4u ng=16 ; PMOS half keeps the drive at 3.0 V
-xrnn sumn p1 vdacp vss sg13_hv_nmos w=80u l=0.45u ng=8 ; mirror of the P side
-xrnp sumn p1b vdacp vdda sg13_hv_pmos w=160u l=0.4u ng=16 ; mirror of the P side
-
 * WIRE LOADS
 xctopp topp vss cparasitic c=1p ; top-plate bus across 30 units
 xctopn topn vss cparasitic c=1p ; matched to xctopp
-xcsump sump vss cparasitic c=100f ; short run to the OTA gate
+xcsump sump vss cparasitic c=100f ; short run to the input chopper
 xcsumn sumn vss cparasitic c=100f ; matched to xcsump
 xcdacp vdacp vss cparasitic c=300f ; output run to C2, the CMFB and the hold gate
 xcdacn vdacn vss cparasitic c=300f ; matched to xcdacp

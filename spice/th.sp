@@ -11,8 +11,8 @@ xmhnn holdn hcm vcm vss sg13_hv_nmos w=1u l=0.45u ; settles 6 pF within the wake
 xmhnp holdn hcmb vcm vdda sg13_hv_pmos w=2u l=0.4u ; settles 6 pF within the wake-up wait, small injection
 
 * FOLLOWERS
-xfp holdp folp folp ib_fol1 ben benb vdda vss opamp tails=2 ; twice the input-stage current, so a full-scale step slews out within two clocks
-xfn holdn foln foln ib_fol2 ben benb vdda vss opamp tails=2 ; matches xfp
+xfp holdp folp folp ib_fol1 ben benb vdda vss opamp tails=3 fold=2 miller=0.75 ; 120 uA of slew current into 3.6 pF, so a full-scale step ends inside P3
+xfn holdn foln foln ib_fol2 ben benb vdda vss opamp tails=3 fold=2 miller=0.75 ; matches xfp
 
 * WIRE LOADS
 xwp holdp vss cparasitic c=50f

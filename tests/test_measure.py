@@ -74,27 +74,140 @@ def test_glitch_needs_edges():
         measure.glitch_mv(time, flat, flat, flat, 1.65, 0.0)
 
 
+ENABLE = 0.5e-6
+RELEASE = 3e-6
+STEP = 10e-6
+
+
+def chain_waves(offset=2e-3, decay=0.5e-6, pop=None, release=True, step_sign=1.0, vcm=1.5):
+    """Waves of a chain that wakes at EN, releases at RELEASE and steps one code at STEP."""
+    time = np.arange(0, 13e-6, PERIOD / 64)
+    awake = time > ENABLE
+    output = np.where(awake, offset * (1 - np.exp(-(time - ENABLE) / decay)), 0.0)
+    step = measure.CODE_STEP_V * step_sign
+    if release:
+        output = output + np.where(time > STEP, step * (1 - np.exp(-(time - STEP) / 0.5e-6)), 0.0)
+    if pop is not None:
+        output = output + np.where((time > pop[0]) & (time < pop[0] + pop[1]), pop[2], 0.0)
+    common = np.where(awake, vcm * (1 - np.exp(-(time - ENABLE) / 0.05e-6)), 0.0)
+    p3 = square(time, 0.55 * PERIOD, 0.4 * PERIOD) * (time > RELEASE) if release else 0 * time
+    code_index = np.floor((time - STEP) / PERIOD - 1.5)
+    held = offset + np.where(code_index >= 0, step, 0.0) if release else 0 * time
+    ready = np.where(time > RELEASE, 1.2, 0.0)
+    return time, output, common, held, p3, ready
+
+
+def wake(waves, **options):
+    time, output, common, held, p3, ready = waves
+    return measure.wake_figures(time, output, ENABLE, STEP, common=common, held=held, p3=p3,
+                                ready=ready, threshold=1.65, ready_threshold=0.6, **options)
+
+
 def test_wake_time_and_excursion():
-    time = np.linspace(0, 24e-6, 24001)
-    output = np.where(time < 0.5e-6, 0.0, 0.004 * np.exp(-(time - 0.5e-6) / 2e-6))
-    figures = measure.wake_figures(time, output, 0.5e-6)
-    # 4 mV decays to 1 mV after 2 us * ln(4), plus half the four-period average
-    assert figures["wake_us"] == pytest.approx(2e-6 * math.log(4) * 1e6 + 2 * PERIOD * 1e6, abs=0.05)
+    figures = wake(chain_waves(offset=4e-3, decay=1e-6))
+    # 4 mV settles to within 1 mV after 1 us * ln(4), plus half the four-period average
+    assert figures["wake_us"] == pytest.approx(1e-6 * math.log(4) * 1e6 + 2 * PERIOD * 1e6, abs=0.05)
     assert figures["excursion_mv"] == pytest.approx(4.0, rel=0.01)
-    later = measure.wake_figures(time, -output * 2, 0.5e-6)
+    later = wake(chain_waves(offset=-8e-3, decay=1e-6))
     assert later["wake_us"] > figures["wake_us"]
     assert later["excursion_mv"] == pytest.approx(8.0, rel=0.01)
 
 
 def test_wake_excursion_sees_a_short_pop():
-    time = np.linspace(0, 24e-6, 240001)
-    pop = (time > 3e-6) & (time < 3.1e-6)
-    output = np.where(pop, -0.020, 0.0)
-    figures = measure.wake_figures(time, output, 0.5e-6)
+    figures = wake(chain_waves(offset=0.0, pop=(3e-6, 0.1e-6, -0.020)))
     # a 100 ns pulse is 3.1 mV in the four-period average, and 20 mV as it stands
     assert figures["excursion_mv"] == pytest.approx(20.0, rel=0.01)
     # the average stays above 1 mV until less than 1/20 of the pulse is in its window
     assert figures["wake_us"] == pytest.approx(3.1 + 0.95 * 4 * PERIOD * 1e6 - 0.5, abs=0.05)
+
+
+def test_wake_common_mode_counts():
+    time, output, common, held, p3, ready = chain_waves(offset=0.0)
+    slow = common - 0.004 * np.exp(-(time - ENABLE) / 1e-6) * (time > ENABLE)
+    figures = wake((time, output, slow, held, p3, ready))
+    assert figures["wake_us"] == pytest.approx(1e-6 * math.log(4) * 1e6 + 2 * PERIOD * 1e6, abs=0.05)
+
+
+def test_wake_fails_on_a_dead_chain():
+    time = np.arange(0, 13e-6, PERIOD / 64)
+    flat = np.zeros_like(time)
+    ready = np.where(time > RELEASE, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError):
+        wake((time, flat, flat, flat, flat, ready))
+
+
+def test_wake_fails_on_a_chain_that_never_releases():
+    time, output, common, held, p3, ready = chain_waves(release=False)
+    with pytest.raises(measure.MeasureError, match="P3"):
+        wake((time, output, common, held, p3, ready))
+    # the same with a P3 that pulses but a hold that never moves
+    time, output, common, held, p3, ready = chain_waves()
+    with pytest.raises(measure.MeasureError, match="held node"):
+        wake((time, output, common, 0 * held, p3, ready))
+
+
+def test_wake_fails_on_a_wrong_step():
+    with pytest.raises(measure.MeasureError):
+        wake(chain_waves(step_sign=-1.0))
+    with pytest.raises(measure.MeasureError):
+        wake(chain_waves(step_sign=2.0))
+    assert wake(chain_waves(step_sign=1.04))["wake_us"] < 1
+
+
+def test_wake_fails_off_common_mode_or_without_ready():
+    with pytest.raises(measure.MeasureError, match="common mode"):
+        wake(chain_waves(vcm=1.44))
+    assert wake(chain_waves(vcm=1.46))["wake_us"] < 1
+    time, output, common, held, p3, ready = chain_waves()
+    with pytest.raises(measure.MeasureError, match="READY"):
+        wake((time, output, common, held, p3, 0 * ready))
+
+
+def test_settle_takes_the_final_hold_in_the_same_chop_phase():
+    time = np.linspace(0, 12 * PERIOD, 24001)
+    p3 = square(time, 0.5 * PERIOD, 0.4 * PERIOD)
+    chop = np.where(np.floor(time / PERIOD) % 2 == 0, 0.002, -0.002)
+    hold = np.where(time < 2.95 * PERIOD, -1.0, 1.667) + chop
+    figures = measure.settle_figures(time, hold, p3, 1.65, step_time=2.5 * PERIOD)
+    assert figures["settle_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    cut = measure.settle_figures(time, hold, p3, 1.65, step_time=2.5 * PERIOD, end_time=8.2 * PERIOD)
+    assert cut["settle_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_droop_reads_each_hold():
+    time = np.linspace(0, 8 * PERIOD, 16001)
+    p3 = square(time, 0.5 * PERIOD, 0.4 * PERIOD)
+    phase = (time - 0.9 * PERIOD) % PERIOD
+    hold = 1.0 - 0.003 * np.clip(phase / (0.6 * PERIOD), 0, 1) * (time > 4 * PERIOD)
+    assert measure.droop_mv(time, hold, p3, 1.65, 3 * PERIOD) == pytest.approx(3.0, rel=0.02)
+    assert measure.droop_mv(time, -hold, p3, 1.65, 3 * PERIOD) == pytest.approx(3.0, rel=0.02)
+    assert measure.droop_mv(time, hold, p3, 1.65, 0) == pytest.approx(3.0, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.droop_mv(time, hold, p3, 1.65, 9 * PERIOD)
+
+
+def test_droop_ends_where_p3_starts_to_rise():
+    time = np.linspace(0, 8 * PERIOD, 32001)
+    phase = (time % PERIOD) / PERIOD
+    # P3 ramps from 0.48 to 0.52 of the period and falls at 0.9
+    p3 = 3.3 * np.clip((phase - 0.48) / 0.04, 0, 1) * (phase < 0.9)
+    track = (phase > 0.485) & (phase < 0.9)
+    hold = np.where(track, 1.0, 1.0 - 0.010 * ((phase > 0.4) & (phase <= 0.485)))
+    hold = np.where(track & (phase < 0.49), 0.98, hold)
+    assert measure.droop_mv(time, hold, p3, 1.65, PERIOD) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_startup_takes_the_slowest_signal():
+    time = np.arange(0, 12e-6, PERIOD / 32)
+    fast = 1.5 - 0.004 * np.exp(-time / 0.8e-6)
+    slow = 1.5 + 0.004 * np.exp(-time / 1.2e-6)
+    one = measure.startup_us(time, [fast], 0.0)
+    both = measure.startup_us(time, [slow, fast], 0.0)
+    assert one == pytest.approx(0.8 * math.log(4) + 2 * PERIOD * 1e6, abs=0.05)
+    assert both == pytest.approx(1.2 * math.log(4) + 2 * PERIOD * 1e6, abs=0.05)
+    assert measure.startup_us(time, [fast, slow], 0.0) == both
+    with pytest.raises(measure.MeasureError):
+        measure.startup_us(time, [1.5 + 3e3 * time], 0.0)
 
 
 def test_read_waves_refuses_garbled(tmp_path):
@@ -120,4 +233,4 @@ def test_aligned_deck_is_current():
     from pathlib import Path
     committed = (Path(make_aligned.ROOT) / "benches/glitch_aligned.sp").read_text()
     assert committed == make_aligned.deck()
-    assert "p2 p2b p2 p2b ib_ota" in committed
+    assert "p2 p2b p2 p2b ch chb ib_ota" in committed

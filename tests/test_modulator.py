@@ -66,6 +66,25 @@ def test_refuses_unstable_amplitude(tmp_path):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("cycles", [1000, 6144])
+def test_refuses_unstable_tone_whatever_the_record(cycles):
+    # 0.79 dBFS is 0.931 of full scale; over 1,000 clocks the sampled peak of a 1 kHz tone is lower
+    with pytest.raises(mod.StreamError):
+        mod.tone(0.79, 1e3, cycles)
+    assert np.max(np.abs(mod.tone(0.7, 1e3, cycles))) <= mod.STABLE_AMPLITUDE
+
+
+def test_levels_stream(tmp_path):
+    out = tmp_path / "levels.txt"
+    assert mod.main(["--levels", "15", "3", "16", "1", "--cycles", "6", "--out", str(out)]) == 0
+    counts = [line.split()[1:].count("1s") for line in out.read_text().splitlines()]
+    assert counts == [15, 15, 15, 16, 16, 16]
+    with pytest.raises(SystemExit):
+        mod.main(["--levels", "15", "3", "16", "--cycles", "6", "--out", str(out)])
+    assert mod.main(["--levels", "15", "8", "16", "1", "--cycles", "6", "--out", str(out)]) == 2
+    assert mod.main(["--levels", "15", "0", "16", "1", "--cycles", "6", "--out", str(out)]) == 2
+
+
 def test_refuses_missing_folder(tmp_path):
     out = tmp_path / "absent" / "tone.txt"
     assert mod.main(["--tone", "0", "1000", "--cycles", "10", "--out", str(out)]) == 2

@@ -29,12 +29,12 @@ def test_estimate_known_answer():
     kt = noise.BOLTZMANN * 300.0
     unit, c2, c3 = 628e-15, 22.6e-12, 6e-12
     per_side = 2 * kt * 30 * unit / c2 ** 2 + kt / c2 + kt / c3
-    gain = (c2 + 30 * unit) / c2
-    total, sampled = noise.estimate(300.0 - 273.15, unit, c2, c3, 1e-10, 4e-12, 2e-9)
-    assert sampled == pytest.approx(math.sqrt((2 * per_side + 2e-9) / 128 + 4e-12 * gain ** 2))
-    assert gain == pytest.approx(1.834, abs=0.01)
+    total, sampled = noise.estimate(300.0 - 273.15, unit, c2, c3, 1e-10, 2e-9)
+    assert sampled == pytest.approx(math.sqrt((2 * per_side + 2e-9) / 128))
     assert total == pytest.approx(math.sqrt(1e-10 + sampled ** 2))
-    smaller, _ = noise.estimate(26.85, unit, c2, c3 / 1000, 1e-10, 4e-12, 2e-9)
+    louder, _ = noise.estimate(300.0 - 273.15, unit, c2, c3, 1e-10, 4e-9)
+    assert louder ** 2 - total ** 2 == pytest.approx(2e-9 / 128)
+    smaller, _ = noise.estimate(26.85, unit, c2, c3 / 1000, 1e-10, 2e-9)
     assert smaller > 3 * total
 
 

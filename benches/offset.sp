@@ -1,0 +1,118 @@
+recsdac offset: held offset of the SC-DAC and core at code 15, and each op-amp as a follower
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vss vss 0 0
+vrefp vrefp_source 0 2.5
+rrefp vrefp_source vrefp 10
+vrefn vrefn_source 0 0.5
+rrefn vrefn_source vrefn 10
+vcm vcm_source 0 1.5
+rcm vcm_source vcm 10
+
+* PHASES
+* Each clock has P1 from 3.5 to 35 ns, P2 from 38.5 ns to 1.5 ns into the next clock and P3 from
+* 83.5 ns to the next clock edge. The run starts inside P1 so the operating point is the reset.
+.param period=162.7604n edge=0.3n
+vp1 p1 0 pulse({vdd} 0 35n {edge} {edge} {period-31.8n} {period})
+vp1b p1b 0 pulse(0 {vdd} 35n {edge} {edge} {period-31.8n} {period})
+vp1d p1d 0 pulse({vdd} 0 36.5n {edge} {edge} {period-32.3n} {period})
+vp1db p1db 0 pulse(0 {vdd} 36.5n {edge} {edge} {period-32.3n} {period})
+vp2 p2 0 pulse(0 {vdd} 38.5n {edge} {edge} {period-37.3n} {period})
+vp2b p2b 0 pulse({vdd} 0 38.5n {edge} {edge} {period-37.3n} {period})
+vp2d p2d 0 pulse(0 {vdd} 39.5n {edge} {edge} {period-37.3n} {period})
+vp2db p2db 0 pulse({vdd} 0 39.5n {edge} {edge} {period-37.3n} {period})
+vp3 p3 0 pulse(0 {vdd} 83.5n {edge} {edge} {period-83.8n} {period})
+vp3b p3b 0 pulse({vdd} 0 83.5n {edge} {edge} {period-83.8n} {period})
+
+* CHOP PHASE
+* Straight in even clocks, swapped 2 ns after P1 rises in odd ones.
+vch ch 0 pulse({vdd} 0 {period+5.5n} {edge} {edge} {period-edge} {2*period})
+vchb chb 0 pulse(0 {vdd} {period+5.5n} {edge} {edge} {period-edge} {2*period})
+
+* CODE 15
+vhigh high 0 {vdd}
+xdac
++ high high high high high high high high high high high high high high high
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ high high high high high high high high high high high high high high high
++ p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm sump sumn vdacp vdacn vdda vss scdac
+
+* CORE AND HOLD CAPACITORS
+iota vbias_ota vss 20u
+xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb vbias_ota vdda vss vdda vss core
+xc3p holdp vss cap_cmim w=63.2u l=63.2u
+xc3n holdn vss cap_cmim w=63.2u l=63.2u
+cfolp holdp vss 1.3p
+cfoln holdn vss 1.3p
+* The hold nodes float until the first P3, so a large resistor gives them their level.
+rholdp holdp vcm 1g
+rholdn holdn vcm 1g
+
+* The CMFB sense capacitors take their charge from the operating point, so the control node
+* starts near its settled level rather than at the gmin solution.
+.ic v(xcore.cmc)=0.9
+
+* FOLLOWERS
+ifp bfp vss 10u
+ifn bfn vss 10u
+xfp vcm fp fp bfp vdda vss vdda vss opamp tails=2
+xfn vcm fn fn bfn vdda vss vdda vss opamp tails=2
+
+* FILTER OP-AMPS WITH THE OUTPUT LOAD
+isp bsp vss 10u
+isn bsn vss 10u
+xsp vcm sp sp bsp vdda vss vdda vss opamp
+xsn vcm sn sn bsn vdda vss vdda vss opamp
+rsp sp vss 20k
+rsn sn vss 20k
+
+.include spice/scdac.sp
+.include spice/core.sp
+
+.control
+save holdp holdn vdacp vdacn xcore.cmc fp fn sp sn vcm
+tran 0.5n 1.34u 0 0.5n
+let held = (v(holdp) - v(holdn))*1000
+let cm = (v(vdacp) + v(vdacn))/2
+
+* HELD VALUES
+* Each hold is read 30 ns after its P3 falls. Even clocks transfer straight, odd ones swapped.
+meas tran hold2 find held at=5.18281e-07
+meas tran hold3 find held at=6.81042e-07
+meas tran hold4 find held at=8.43802e-07
+meas tran hold5 find held at=1.00656e-06
+meas tran hold6 find held at=1.16932e-06
+meas tran hold7 find held at=1.33208e-06
+meas tran cm_end find cm at=1.30208e-06
+meas tran control_end find v(xcore.cmc) at=1.30208e-06
+
+* OP-AMP INPUT OFFSETS
+let fp_mv = (v(fp) - v(vcm))*1000
+let fn_mv = (v(fn) - v(vcm))*1000
+let sp_mv = (v(sp) - v(vcm))*1000
+let sn_mv = (v(sn) - v(vcm))*1000
+meas tran follower_p_offset_mv find fp_mv at=1.3e-6
+meas tran follower_n_offset_mv find fn_mv at=1.3e-6
+meas tran filter_p_offset_mv find sp_mv at=1.3e-6
+meas tran filter_n_offset_mv find sn_mv at=1.3e-6
+
+* FIGURES
+* The mean of a straight and a swapped hold is what the chopper cannot reach.
+let static_offset_mv = (hold6 + hold7)/2
+let chopped_offset_mv = (hold6 - hold7)/2
+let opamp_offset_mv = follower_p_offset_mv
+if abs(follower_n_offset_mv) > abs(opamp_offset_mv)
+  let opamp_offset_mv = follower_n_offset_mv
+end
+if abs(filter_p_offset_mv) > abs(opamp_offset_mv)
+  let opamp_offset_mv = filter_p_offset_mv
+end
+if abs(filter_n_offset_mv) > abs(opamp_offset_mv)
+  let opamp_offset_mv = filter_n_offset_mv
+end
+let chain_offset_mv = static_offset_mv + follower_p_offset_mv - follower_n_offset_mv + filter_p_offset_mv - filter_n_offset_mv
+print static_offset_mv chopped_offset_mv opamp_offset_mv chain_offset_mv
+.endc
+.end
