@@ -57,8 +57,8 @@ rholdn holdn vcm 1g
 * FOLLOWERS
 ifp bfp vss 10u
 ifn bfn vss 10u
-xfp vcm fp fp bfp vdda vss vdda vss opamp tails=2
-xfn vcm fn fn bfn vdda vss vdda vss opamp tails=2
+xfp vcm fp fp bfp vdda vss vdda vss opamp tails=3 fold=2 miller=0.75
+xfn vcm fn fn bfn vdda vss vdda vss opamp tails=3 fold=2 miller=0.75
 
 * FILTER OP-AMPS WITH THE OUTPUT LOAD
 isp bsp vss 10u

@@ -19,21 +19,21 @@ xmb12 nstack nstack vss vss sg13_hv_nmos w=1u l=0.5u ; replica of the output NMO
 
 * INPUT PAIRS
 xm0 ptail ib vdda vdda sg13_hv_pmos w={40u*tails} l=4u ; two units a step of tails, 20 uA each
-xm1 nfold1 inn ptail ptail sg13_hv_pmos w=300u l=4u ; 1200 um2, wide for gm over the folding sources
-xm2 nfold2 inp ptail ptail sg13_hv_pmos w=300u l=4u ; matches xm1
+xm1 nfold1 inn ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
+xm2 nfold2 inp ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
 xm3 ntail nbias vss vss sg13_hv_nmos w={24u*tails} l=12u ; two units a step of tails, 20 uA each
-xm4 pfold1 inn ntail vss sg13_hv_nmos w=150u l=8u ; 1200 um2, the larger NMOS mismatch needs the area
-xm5 pfold2 inp ntail vss sg13_hv_nmos w=150u l=8u ; matches xm4
+xm4 pfold1 inn ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
+xm5 pfold2 inp ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
 
 * SUMMING CIRCUIT
 * With fold=2 the NMOS sources carry twice the PMOS tail, so neither branch cuts off while both
 * pairs are fully steered and the slew current is the sum of both tails in either direction.
-xm6 pfold1 mirror vdda vdda sg13_hv_pmos w={40u*tails*fold} l=6u ; long for low gm against the pairs, short enough to keep the mirror pole above the unity gain
-xm7 pfold2 mirror vdda vdda sg13_hv_pmos w={40u*tails*fold} l=6u ; matches xm6
+xm6 pfold1 mirror vdda vdda sg13_hv_pmos w={40u*tails*fold} l=4u ; half the NMOS tail plus the branch, saturated at 0.45 V with the PMOS pair off
+xm7 pfold2 mirror vdda vdda sg13_hv_pmos w={40u*tails*fold} l=4u ; matches xm6
 xm8 mirror pcasc pfold1 vdda sg13_hv_pmos w={20u*tails*(2*fold-1)} l=1u ; cascode, low saturation voltage leaves room for the output gate
 xm9 pgate pcasc pfold2 vdda sg13_hv_pmos w={20u*tails*(2*fold-1)} l=1u ; cascode, low saturation voltage leaves room for the output gate
-xm10 nfold1 nbias vss vss sg13_hv_nmos w={36u*tails*fold} l=18u ; fold times the PMOS tail at the reference W/L, long for low gm against the pairs
-xm11 nfold2 nbias vss vss sg13_hv_nmos w={36u*tails*fold} l=18u ; matches xm10
+xm10 nfold1 nbias vss vss sg13_hv_nmos w={24u*tails*fold} l=12u ; fold times the PMOS tail, long to cut flicker
+xm11 nfold2 nbias vss vss sg13_hv_nmos w={24u*tails*fold} l=12u ; matches xm10
 xm12 bottom ncasc nfold1 vss sg13_hv_nmos w={4u*tails*(2*fold-1)} l=1u ; cascode, 10 uA a step of tails
 xm13 ngate ncasc nfold2 vss sg13_hv_nmos w={4u*tails*(2*fold-1)} l=1u ; cascode, 10 uA a step of tails
 xm14 mirror nclass bottom vss sg13_hv_nmos w={6u*tails*(2*fold-1)} l=1u ; floating source, twice the class-AB NMOS for the whole branch

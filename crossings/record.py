@@ -1,0 +1,145 @@
+"""Writes doc/crossings.rst from the crossing runs' logs and the rows of their configurations."""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+# An aborted transient still prints its measures over the part that ran, so those runs count as failed.
+FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|Simulation interrupted|^\s*Error", re.IGNORECASE)
+
+# Figures shown beside the rows' figures, for benches whose own figures carry no limit
+SHOWN = {
+    "core_step": ["fullscale_mv"],
+    "short_en": ["outp_max_mv"],
+}
+
+
+def read_figures(folders):
+    """Each printed figure of each bench and corner, all its values in order; a later folder's run wins."""
+    figures = {}
+    for folder in folders:
+        for run in sorted(log.parent for log in Path(folder).rglob("run.log")):
+            found = {}
+            for log in (run / "run.log", run / "post.log"):
+                if not log.exists():
+                    continue
+                lines = log.read_text(errors="replace").splitlines()
+                if log.name == "run.log" and any(FAILED.search(line) for line in lines):
+                    break
+                for line in lines:
+                    match = FIGURE_LINE.match(line)
+                    if match:
+                        found.setdefault(match.group(1), []).append(float(match.group(2)))
+            figures[(run.parent.name, run.name)] = found
+    return figures
+
+
+def judge(values, row):
+    low, high = row.get("min"), row.get("max")
+    for value in values:
+        if math.isnan(value):
+            return False
+        if low is not None and value < low:
+            return False
+        if high is not None and value > high:
+            return False
+    return True
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def cell(values, row=None):
+    if not values:
+        return "no figure (run failed)" if row else "no figure"
+    least, greatest = min(values), max(values)
+    text = number(least) if number(least) == number(greatest) else f"{number(least)} .. {number(greatest)}"
+    if row is not None and not judge(values, row):
+        return f"**miss** {text}"
+    return text
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}" if low != high else f"{low:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    return f"at most {high:g}"
+
+
+def table(header, lines):
+    widths = [max(len(str(line[i])) for line in [header] + lines) for i in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    out = [rule, " ".join(str(text).ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    for line in lines:
+        out.append(" ".join(str(text).ljust(width) for text, width in zip(line, widths)).rstrip())
+    out.append(rule)
+    return out
+
+
+def section(config_path, folders):
+    """The table of one configuration's figures by corner, and its misses."""
+    config = tomllib.loads(Path(config_path).read_text())
+    corners = [corner["name"] for corner in config["corner"]]
+    figures = read_figures(folders)
+    lines, misses = [], []
+    for bench in config["bench"]:
+        name = bench["name"]
+        rows = [row for row in config.get("spec", []) if row["figure"].split(".")[0] == name]
+        entries = [(row["figure"].split(".")[1], row) for row in rows]
+        entries += [(figure, None) for figure in SHOWN.get(name, [])]
+        for figure, row in entries:
+            cells = []
+            for corner in corners:
+                values = figures.get((name, corner), {}).get(figure, [])
+                text = cell(values, row)
+                cells.append(text)
+                if row is not None and (not values or not judge(values, row)):
+                    unit = row.get("unit", "")
+                    shown = f"{text.replace('**miss** ', '')} {unit}".rstrip() if values else text
+                    misses.append(f"{row['name']} at {corner}: {shown}, limit {limit_text(row)} {unit}".rstrip())
+            limit = f"{limit_text(row)} {row.get('unit', '')}".rstrip() if row else "(none)"
+            lines.append([f"{name}.{figure}", limit] + cells)
+    return corners, lines, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--crossings", default="crossings/crossings.toml")
+    parser.add_argument("--crossings-run", nargs="+", default=["build/signoff/crossings"])
+    parser.add_argument("--short-en", default="crossings/short_en.toml")
+    parser.add_argument("--short-en-run", nargs="+", default=["build/signoff/short_en"])
+    parser.add_argument("--out", default="doc/crossings.rst")
+    args = parser.parse_args(argv)
+
+    text = [f"This file is generated by ``make crossings`` from {args.crossings} and {args.short_en}.", ""]
+    text += ["Crossings", "=========", ""]
+    text += ["Each block's shortest bench at the crossings of process, supply, temperature and passives",
+             "that the locked corners leave out, on the schematics. A miss is marked **miss** and listed",
+             "below the tables. Ranges give the least and greatest of the values a bench prints.", ""]
+
+    all_misses = []
+    for title, config, folders in (("Blocks", args.crossings, args.crossings_run),
+                                   ("Short EN pulse, whole chain", args.short_en, args.short_en_run)):
+        corners, lines, misses = section(config, folders)
+        all_misses += misses
+        text += [title, "-" * len(title), ""]
+        text += table(["Figure", "Limit"] + corners, lines)
+        text.append("")
+
+    text += ["Misses", "------", ""]
+    text += [f"- {miss}" for miss in all_misses] if all_misses else ["None."]
+    Path(args.out).write_text("\n".join(text) + "\n")
+    print(f"{args.out}: {len(all_misses)} misses")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
