@@ -75,6 +75,16 @@ Op-amp, track-and-hold and filter
 - **Gain margin of 0.4 dB at ss_cold with an rhigh nulling resistor.** rhigh moves about 2.5 to 1
   over the corners. The Miller capacitors now have small MOS gates in series, which gave 2.4 dB at
   ss_cold in the earlier sizing (not read again on the final one).
+- **Op-amp input offset over 0.4 mV sigma** (offset bench, tt, 20 samples: 0.49 and 0.35 mV for the
+  followers and 0.73 and 0.52 mV for the filter op-amps, before the followers went to three tail
+  units). With the mismatch switched on one device group at a time, the summing circuit's fold
+  sources carry about half of it, because their gm is 1.45 to 1.6 times the pairs' total in the
+  follower. Three attempts were made, none kept. Pairs of 1200 um2 with longer fold sources (v2)
+  gave 0.18 to 0.38 mV sigma, but pm_follower fell to 49.0 deg at tt and 43.8 deg at ff_hot. The same
+  with 1.44 times the Miller capacitance gave 58.4 and 52.7 deg, and would cut the slew by as much.
+  v2 with the PMOS fold sources back at 4 um gave 45.8 and 39.2 deg. The higher unity gain of the
+  wider pairs leaves too little phase, so the open fix must keep the unity gain while the pairs'
+  share of gm grows. The rows stay in signoff/pending.
 - **Filter precharge made the wake-up worse.** Switches from VCM on every capacitor node of both
   sections and both outputs, closed while hold_cm and bias_en are high, gave 12.8 to 22.6 mV of
   excursion in five mismatch samples of the ``rewake`` bench at tt, against 1.4 to 5.7 mV with the
