@@ -207,23 +207,19 @@ Whole chain and benches
 Open
 ----
 
-- **First hold after a full-scale step 0.173 % off at ff_hot** (0.086 % tt, 0.048 % ss_cold,
-  0.047 % ss_hot) in the 7.5 us step deck, after the follower change described above. The
-  error still comes from the followers' input charge while they slew, and its sign and size follow
-  where the slew stands when P3 falls. The row stays in signoff/pending.
-- **Held node moves during the holds after a full-scale step.** The slewing followers pull C3 by
-  tens of millivolts between P3 fall and the next P3 rise (up to 170 mV at ff_hot in the second
-  hold). The settle row reads the hold at the P3 fall and does not see it, and the filter smooths
-  it, but it is a distortion for steps of more than a few per cent of full scale.
-- **Settled differential offset up to 7.2 mV** in the five mismatch samples of the wake bench at tt,
-  against the 2.85 mV (3 sigma) of the offset budget, so wake_excursion_mismatch reads 9.26 mV. The
-  share of each amplifier is not measured yet.
-- **Power-down current 2.34 uA at ff_hot**, of which 2.08 uA is VDDD. The synthesised sequencer's
-  thin-oxide kit cells leak about 2 uA at 125 C, against a VDDD allocation of 0.6 uA.
-- **Nominal wake runs show nothing.** At code 15 the nominal chain is exactly symmetric, so the
-  differential output never leaves the 1 mV band (wake_us 0, excursion 0.003 mV, which signoff
-  first took for a unit slip). The wake is judged by the mismatch samples, where it takes 11.8 to
-  12.8 us.
-- **Noise bench operating point.** signoff notes that the noise deck's operating point converged
-  only through ngspice's transient fallback, so a node of one of its frozen copies may float. Which
-  node it is has not been looked at yet.
+- **First hold after the full-scale step 0.171 % off at ss_hot** (0.0019 % tt, 0.038 % ss_cold,
+  SETTLEFF ff_hot; CI run of this revision). The faster followers cured ff_hot (0.176 % before) but
+  ss_hot went from 0.054 % to 0.171 %. The core alone settles to 0.091 % at ss_hot in the tightest
+  phases of the budget, and the followers' input charge adds the rest. The row stays in
+  signoff/pending.
+- **Droop after the 4-code step 1.86 mV at ss_hot** against 1.7 mV (1.37 mV at tt). The follower
+  bench alone reads 1.25 mV at worst. Not attempted yet.
+- **Op-amp input offsets over their 0.4 mV sigma lines** (above). The chain's offset holds its
+  3.8 mV line (3.69 mV at 3 sigma) and the worst wake excursion over five samples is 4.40 mV.
+- **Clock generator at the capacitor corner opposite to the transistors** (doc/crossings.rst).
+  Each delay is a MIM ramp charged by a fixed 10 uA to an inverter's trip point, so the MIM corner
+  moves it by 10 % against a window of 10 ns (t_p1) and 15 ns (t_dg).
+- **Step bench stopped at ff_hot under trap** with 'timestep too small' at VREFP after 3.3 us in the
+  CI run. The step deck now integrates with gear.
+- **Nominal wake runs show microvolts**, because the nominal chain is exactly symmetric at code 15.
+  The wake is judged by the mismatch samples and by the checks of the wake figure.
