@@ -208,11 +208,12 @@ Open
 ----
 
 - **First hold after the full-scale step 0.171 % off at ss_hot** (0.0019 % tt, 0.038 % ss_cold,
-  SETTLEFF ff_hot; CI run of this revision). The faster followers cured ff_hot (0.176 % before) but
+  0.039 % ff_hot; CI run of this revision). The faster followers cured ff_hot (0.176 % before) but
   ss_hot went from 0.054 % to 0.171 %. The core alone settles to 0.091 % at ss_hot in the tightest
   phases of the budget, and the followers' input charge adds the rest. The row stays in
   signoff/pending.
-- **Droop after the 4-code step 1.86 mV at ss_hot** against 1.7 mV (1.37 mV at tt). The follower
+- **Droop after the 4-code step 3.27 mV at ff_hot and 1.86 mV at ss_hot** against 1.7 mV (1.37 mV
+  at tt). The follower
   bench alone reads 1.25 mV at worst. Not attempted yet.
 - **Op-amp input offsets over their 0.4 mV sigma lines** (above). The chain's offset holds its
   3.8 mV line (3.69 mV at 3 sigma) and the worst wake excursion over five samples is 4.40 mV.
