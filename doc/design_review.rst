@@ -153,7 +153,8 @@ time by one reviewer with no part in it, working cases by hand against the kit's
      - serious
      - The OTA is chopped at fs/2 inside the return-to-zero reset, with input and output switches
        in core.
-     - ``offset`` bench (static part 5.38 to 0.13 mV sigma), ``wake_excursion_mismatch``
+     - ``offset`` bench (static part 5.38 to 0.13 mV sigma, tt, 20 samples, schematic, ``signoff sim``),
+       ``wake_excursion_mismatch``
    * - 15
      - The follower slewed at 5 V/us rising and 12 V/us falling and overshot 176 mV. Its input
        charge moved the held node by 70 to 200 mV in the holds after the full-scale step, and the
@@ -192,8 +193,8 @@ time by one reviewer with no part in it, working cases by hand against the kit's
      - With the outputs joined, the op-amps' start still shows 3 to 6 mV of differential.
      - moderate
      - A VCM precharge of every filter node was built and measured, and made the excursion worse
-       (12.8 to 22.6 mV over five samples against 1.4 to 5.7 mV with the joins alone), so the joins
-       stay. Open.
+       (``rewake`` bench, five samples at tt, schematic: 12.8 to 22.6 mV against 1.4 to 5.7 mV with
+       the joins alone), so the joins stay. Open.
      - ``rewake`` with mismatch; ``filter_precharge`` in signoff/pending
    * - 21
      - The follower target was set on 0.83 V, while each side moves 1.667 V in the full-scale step.
@@ -238,7 +239,7 @@ time by one reviewer with no part in it, working cases by hand against the kit's
      - serious
      - 90/90 um switches, R_on (C_g + C_j) of about 0.2 ns at ss_hot; both loops read in both chop
        states.
-     - ``pm_ota`` (at least 76 deg), ``noise``
+     - ``pm_ota`` (at least 76 deg in the CI run, schematic), ``noise``
    * - 28
      - The held values alternate by twice the chopped offset, so settle reads 0.41 % at one sigma
        when the first and final holds are an odd number of clocks apart.

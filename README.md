@@ -76,7 +76,8 @@ The chopper took the static part of the held offset from 5.38 to 0.13 mV sigma (
 20 samples), and the worst wake excursion over the five mismatch samples from 9.39 to 4.40 mV.
 The hold followers now slew at about 40 V/us rising and 25 V/us falling, which brought settle at
 ff_hot from 0.176 % to 0.039 %, but the first hold at ss_hot is now 0.171 % off, where it was
-0.054 %. The core alone settles to 0.091 % there in the tightest phases of the budget, so the
+0.054 %. The core alone settles to 0.091 % there in the tightest phases of the budget (`core_step`
+bench, schematic, `signoff sim` outside CI), so the
 transfer loop's 25 MHz at ss_hot and the followers' input charge share the error. The droop
 figure is read from the start of each P3 fall to the moment P3 starts to rise, because the gate
 conducts before P3 reaches its threshold and the track has begun by then.
