@@ -212,8 +212,10 @@ Open
   ss_hot went from 0.054 % to 0.171 %. The core alone settles to 0.091 % at ss_hot in the tightest
   phases of the budget, and the followers' input charge adds the rest. The row stays in
   signoff/pending.
-- **Droop after the 4-code step 3.27 mV at ff_hot and 1.86 mV at ss_hot** against 1.7 mV (1.37 mV
-  at tt). The follower
+- **Droop after the 4-code step over 1.7 mV at every corner under gear** (3.27 mV ff_hot, 2.77 mV
+  tt, 1.92 mV ss_cold, 1.71 mV ss_hot; ``signoff sim`` of the step deck, schematic). Trap gave 1.37,
+  0.31 and 1.86 mV at tt, ss_cold and ss_hot in the CI run, so the figure also follows the
+  integration method. The follower
   bench alone reads 1.25 mV at worst. Not attempted yet.
 - **Op-amp input offsets over their 0.4 mV sigma lines** (above). The chain's offset holds its
   3.8 mV line (3.69 mV at 3 sigma) and the worst wake excursion over five samples is 4.40 mV.

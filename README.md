@@ -32,7 +32,8 @@ that the locked limits name (tt, ss_cold, ss_hot, ff_hot), and the worst corner 
 from one `.ci/run` on a clean clone of commit "Crossing runs recorded" (the CI run below), except
 the step bench at ff_hot, which stopped there under trap and was run again under gear with
 `signoff sim signoff/recsdac.toml step --corner ff_hot`. The step figures at the other corners
-are from trap, which the deck used in that run. Rows marked open are in `signoff/pending`
+are from trap, which the deck used in that run; the deck was then run once more under gear at
+tt, ss_cold and ss_hot with `signoff sim`, and those figures are given beside them. Rows marked open are in `signoff/pending`
 with their reason.
 
 | Row | Limit | Worst figure | Corner | State |
@@ -42,7 +43,7 @@ with their reason.
 | fullscale_step | 1.62 to 1.72 V | 1.652 V | ss_cold | met |
 | glitch_deglitched | at most 10 mV | 3.22 mV | tt | met |
 | glitch_aligned | at least 100 mV | 563 mV | tt | met |
-| settle | at most 0.1 % | 0.171 % | ss_hot | open (0.0019 % tt, 0.038 % ss_cold, 0.039 % ff_hot) |
+| settle | at most 0.1 % | 0.171 % | ss_hot | open (0.0019 % tt, 0.038 % ss_cold, 0.039 % ff_hot; 0.175 % at ss_hot under gear) |
 | noise (estimate) | at most 30 uVrms | 18.8 uVrms | ss_hot | met |
 | noise_stretch (estimate) | at most 20 uVrms | 18.8 uVrms | ss_hot | met |
 | pm_ota | at least 55 deg | 76.3 deg | ss_cold | met |
@@ -61,7 +62,7 @@ The project's own rows:
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
-| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 3.27 mV | ff_hot | open (1.86 mV ss_hot, 1.37 mV tt, 0.31 mV ss_cold) |
+| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 3.27 mV | ff_hot | open (under gear 2.77 mV tt, 1.92 mV ss_cold, 1.71 mV ss_hot; under trap 1.37, 0.31 and 1.86 mV) |
 | hold_droop_follower (follower bench) | at most 1.7 mV | 1.25 mV | tt | met |
 | startup_time | at most 2.7 us | 2.66 us | ss_hot | met |
 | rewake_time | at most 20 us | 8.25 us | ss_cold | met |
