@@ -6,7 +6,7 @@ MODULATOR := $(PYTHON) model/modulator.py
 STREAMS := build/streams/tone20k.txt build/streams/tone1k.txt build/streams/step.txt \
            build/streams/code24.txt build/streams/wake.txt
 
-.PHONY: all setup streams rtl tone check test signoff plots clean
+.PHONY: all setup streams rtl layout tone check test signoff plots clean
 
 all: tone
 
@@ -54,6 +54,15 @@ build/sequencer/sequencer_syn.json: rtl/sequencer.sv rtl/synth.tcl
 build/sequencer/sequencer_syn.sp: build/sequencer/sequencer_syn.json rtl/sequencer_spice.py
 	$(PYTHON) rtl/sequencer_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
 
+# LAYOUT
+# The script takes about a second, so it runs every time and a patched copy never keeps a stale GDS.
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+doc/core.png: layout layout/picture.py
+	$(PYTHON) layout/picture.py build/gds/core.gds $@
+
 # RUNS
 tone: setup streams rtl
 	$(SIGNOFF) sim signoff/recsdac.toml tone --corner tt
@@ -61,13 +70,13 @@ tone: setup streams rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: streams rtl
+signoff: streams rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config -j $${JOBS:-$$(nproc)} || exit 1; \
 	done
 
-check: streams rtl test signoff
+check: streams rtl layout test signoff
 
 # CROSSINGS
 # The configurations sit outside signoff/ so that CI never runs them. A missed row stops neither
@@ -81,7 +90,7 @@ crossings: streams rtl
 # PLOTS
 # Remakes every committed PNG from the waves of a whole signoff run (RUN), so run `make signoff` first.
 RUN ?= build/signoff/recsdac
-plots:
+plots: doc/core.png
 	$(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) doc/plots.py $(RUN)
 

@@ -41,14 +41,14 @@ xdac
 
 * CORE, HOLD CAPACITORS AND THE FOLLOWERS' INPUTS
 iota vbias_ota vss 20u
-xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb vbias_ota vdda vss vdda vss core
+xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb vbias_ota vdda vss inp inn inp inn cmc cmc vdda vss core
 xc3p holdp vss cap_cmim w=63.2u l=63.2u
 xc3n holdn vss cap_cmim w=63.2u l=63.2u
 cfolp holdp vss 1.3p
 cfoln holdn vss 1.3p
 rholdp holdp vcm 1g
 rholdn holdn vcm 1g
-.ic v(xcore.cmc)=0.9
+.ic v(cmc)=0.9
 
 .include spice/scdac.sp
 .include spice/core.sp

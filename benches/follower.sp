@@ -37,6 +37,8 @@ rdacn vdacn_source vdacn 100
 
 * BLOCKS
 .include spice/th.sp
+* The hold gates are drawn inside core, so this deck brings their schematic.
+.include spice/th_switch.sp
 .include spice/sk.sp
 xbias ibias ben benb vdda vfol1 vfol2 vflt1 vflt2 vdda vdda vdda vss bias
 xgatep vdacp holdp p3 p3b vdda vss th_switch

@@ -7,10 +7,14 @@ vc_vdda c_vdda 0 {vdd}
 vc_vss c_vss 0 0
 
 .include spice/scdac.sp
+.include spice/core.sp
+* Core's own configuration draws neither the DAC units nor the op-amps, so the deck brings their
+* schematics. A configuration that lists them has these copies replaced by its own.
+.include spice/dac_unit.sp
+.include spice/opamp.sp
 
-* The reset loop closes through the C2 reset switch inside the chopper and the CM loop through
-* the OTA's control gates, both inside core with no port to break them at. Each copy is
-* therefore wired from the core's leaves, with the OTA's own inputs broken behind the chopper.
+* Each copy of core is broken at its own break pins, between the chopper and the OTA's inputs and
+* between the CMFB and the OTA's control gates.
 * Reset has P1 and P1D high with the hold gates open; transfer has P2, P2D and P3 high.
 * Each phase is read with the chop straight and swapped. The copies have their own references,
 * so one injection in each copy is read in the same run.
@@ -26,15 +30,7 @@ xc_rs_dac
 + c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss
 + c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda
 + c_vdda c_vss c_vdda c_vss c_vss c_vdda c_vss c_vdda c_rs_vrefp c_rs_vrefn c_rs_vcm c_rs_sump c_rs_sumn c_rs_vdacp c_rs_vdacn c_vdda c_vss scdac
-xc_rs_chop c_rs_sump c_rs_sumn c_rs_vdacp c_rs_vdacn c_rs_chinp c_rs_chinn c_rs_outp c_rs_outn c_vdda c_vss c_vdda c_vss c_vdda c_vss chopper
-xc_rs_ota c_rs_inp c_rs_inn c_rs_outp c_rs_outn c_rs_cmc c_rs_vbn c_rs_ib c_vdda c_vss c_vdda c_vss ota
-xc_rs_cmfb c_rs_vdacp c_rs_vdacn c_rs_cmcfb c_rs_vbn c_rs_vcm c_vdda c_vss c_vss c_vdda c_vdda c_vss cmfb
-xc_rs_gatep c_rs_vdacp c_rs_holdp c_vss c_vdda c_vdda c_vss th_switch
-xc_rs_gaten c_rs_vdacn c_rs_holdn c_vss c_vdda c_vdda c_vss th_switch
-xc_rs_winp c_rs_inp c_vss cparasitic c=50f
-xc_rs_winn c_rs_inn c_vss cparasitic c=50f
-xc_rs_woutp c_rs_outp c_vss cparasitic c=50f
-xc_rs_woutn c_rs_outn c_vss cparasitic c=50f
+xc_rs_core c_rs_sump c_rs_sumn c_rs_vdacp c_rs_vdacn c_rs_holdp c_rs_holdn c_rs_vcm c_vdda c_vss c_vss c_vdda c_vss c_vdda c_vdda c_vss c_rs_ib c_vdda c_vss c_rs_chinp c_rs_chinn c_rs_inp c_rs_inn c_rs_cmcfb c_rs_cmc c_vdda c_vss core
 ic_rs_ib c_rs_ib c_vss 20u
 xc_rs_holdp c_rs_holdp c_vss cap_cmim w=63.2u l=63.2u
 xc_rs_wirep c_rs_holdp c_vss cparasitic c=1p
@@ -54,7 +50,7 @@ vc_rs_cm c_rs_cmc c_rs_cmcfb dc 0 ac 0
 ic_rs_cm c_vss c_rs_cmcfb dc 0 ac 0
 * The sense capacitors only hold charge, so a servo behind a large inductor sets the
 * operating point the switched refresh would reach.
-bc_rs_servo c_rs_servo c_vss v = v(c_rs_vbn) + (v(c_rs_vdacp) + v(c_rs_vdacn))/2 - v(c_rs_vcm)
+bc_rs_servo c_rs_servo c_vss v = v(xc_rs_core.vbn) + (v(c_rs_vdacp) + v(c_rs_vdacn))/2 - v(c_rs_vcm)
 lc_rs_servo c_rs_servo c_rs_cmcfb 1g
 
 * RESET, SWAPPED COPY
@@ -68,15 +64,7 @@ xc_rx_dac
 + c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss
 + c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda
 + c_vdda c_vss c_vdda c_vss c_vss c_vdda c_vss c_vdda c_rx_vrefp c_rx_vrefn c_rx_vcm c_rx_sump c_rx_sumn c_rx_vdacp c_rx_vdacn c_vdda c_vss scdac
-xc_rx_chop c_rx_sump c_rx_sumn c_rx_vdacp c_rx_vdacn c_rx_chinp c_rx_chinn c_rx_outp c_rx_outn c_vdda c_vss c_vss c_vdda c_vdda c_vss chopper
-xc_rx_ota c_rx_inp c_rx_inn c_rx_outp c_rx_outn c_rx_cmc c_rx_vbn c_rx_ib c_vdda c_vss c_vdda c_vss ota
-xc_rx_cmfb c_rx_vdacp c_rx_vdacn c_rx_cmcfb c_rx_vbn c_rx_vcm c_vdda c_vss c_vss c_vdda c_vdda c_vss cmfb
-xc_rx_gatep c_rx_vdacp c_rx_holdp c_vss c_vdda c_vdda c_vss th_switch
-xc_rx_gaten c_rx_vdacn c_rx_holdn c_vss c_vdda c_vdda c_vss th_switch
-xc_rx_winp c_rx_inp c_vss cparasitic c=50f
-xc_rx_winn c_rx_inn c_vss cparasitic c=50f
-xc_rx_woutp c_rx_outp c_vss cparasitic c=50f
-xc_rx_woutn c_rx_outn c_vss cparasitic c=50f
+xc_rx_core c_rx_sump c_rx_sumn c_rx_vdacp c_rx_vdacn c_rx_holdp c_rx_holdn c_rx_vcm c_vdda c_vss c_vss c_vdda c_vss c_vdda c_vss c_vdda c_rx_ib c_vdda c_vss c_rx_chinp c_rx_chinn c_rx_inp c_rx_inn c_rx_cmcfb c_rx_cmc c_vdda c_vss core
 ic_rx_ib c_rx_ib c_vss 20u
 xc_rx_holdp c_rx_holdp c_vss cap_cmim w=63.2u l=63.2u
 xc_rx_wirep c_rx_holdp c_vss cparasitic c=1p
@@ -96,7 +84,7 @@ vc_rx_cm c_rx_cmc c_rx_cmcfb dc 0 ac 0
 ic_rx_cm c_vss c_rx_cmcfb dc 0 ac 0
 * The sense capacitors only hold charge, so a servo behind a large inductor sets the
 * operating point the switched refresh would reach.
-bc_rx_servo c_rx_servo c_vss v = v(c_rx_vbn) + (v(c_rx_vdacp) + v(c_rx_vdacn))/2 - v(c_rx_vcm)
+bc_rx_servo c_rx_servo c_vss v = v(xc_rx_core.vbn) + (v(c_rx_vdacp) + v(c_rx_vdacn))/2 - v(c_rx_vcm)
 lc_rx_servo c_rx_servo c_rx_cmcfb 1g
 
 * TRANSFER, STRAIGHT COPY
@@ -110,15 +98,7 @@ xc_ts_dac
 + c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss
 + c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda
 + c_vss c_vdda c_vss c_vdda c_vdda c_vss c_vdda c_vss c_ts_vrefp c_ts_vrefn c_ts_vcm c_ts_sump c_ts_sumn c_ts_vdacp c_ts_vdacn c_vdda c_vss scdac
-xc_ts_chop c_ts_sump c_ts_sumn c_ts_vdacp c_ts_vdacn c_ts_chinp c_ts_chinn c_ts_outp c_ts_outn c_vss c_vdda c_vdda c_vss c_vdda c_vss chopper
-xc_ts_ota c_ts_inp c_ts_inn c_ts_outp c_ts_outn c_ts_cmc c_ts_vbn c_ts_ib c_vdda c_vss c_vdda c_vss ota
-xc_ts_cmfb c_ts_vdacp c_ts_vdacn c_ts_cmcfb c_ts_vbn c_ts_vcm c_vss c_vdda c_vdda c_vss c_vdda c_vss cmfb
-xc_ts_gatep c_ts_vdacp c_ts_holdp c_vdda c_vss c_vdda c_vss th_switch
-xc_ts_gaten c_ts_vdacn c_ts_holdn c_vdda c_vss c_vdda c_vss th_switch
-xc_ts_winp c_ts_inp c_vss cparasitic c=50f
-xc_ts_winn c_ts_inn c_vss cparasitic c=50f
-xc_ts_woutp c_ts_outp c_vss cparasitic c=50f
-xc_ts_woutn c_ts_outn c_vss cparasitic c=50f
+xc_ts_core c_ts_sump c_ts_sumn c_ts_vdacp c_ts_vdacn c_ts_holdp c_ts_holdn c_ts_vcm c_vss c_vdda c_vdda c_vss c_vdda c_vss c_vdda c_vss c_ts_ib c_vdda c_vss c_ts_chinp c_ts_chinn c_ts_inp c_ts_inn c_ts_cmcfb c_ts_cmc c_vdda c_vss core
 ic_ts_ib c_ts_ib c_vss 20u
 xc_ts_holdp c_ts_holdp c_vss cap_cmim w=63.2u l=63.2u
 xc_ts_wirep c_ts_holdp c_vss cparasitic c=1p
@@ -141,7 +121,7 @@ vc_ts_cm c_ts_cmc c_ts_cmcfb dc 0 ac 0
 ic_ts_cm c_vss c_ts_cmcfb dc 0 ac 0
 * The sense capacitors only hold charge, so a servo behind a large inductor sets the
 * operating point the switched refresh would reach.
-bc_ts_servo c_ts_servo c_vss v = v(c_ts_vbn) + (v(c_ts_vdacp) + v(c_ts_vdacn))/2 - v(c_ts_vcm)
+bc_ts_servo c_ts_servo c_vss v = v(xc_ts_core.vbn) + (v(c_ts_vdacp) + v(c_ts_vdacn))/2 - v(c_ts_vcm)
 lc_ts_servo c_ts_servo c_ts_cmcfb 1g
 
 * TRANSFER, SWAPPED COPY
@@ -155,15 +135,7 @@ xc_tx_dac
 + c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss
 + c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vss c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda c_vdda
 + c_vss c_vdda c_vss c_vdda c_vdda c_vss c_vdda c_vss c_tx_vrefp c_tx_vrefn c_tx_vcm c_tx_sump c_tx_sumn c_tx_vdacp c_tx_vdacn c_vdda c_vss scdac
-xc_tx_chop c_tx_sump c_tx_sumn c_tx_vdacp c_tx_vdacn c_tx_chinp c_tx_chinn c_tx_outp c_tx_outn c_vss c_vdda c_vss c_vdda c_vdda c_vss chopper
-xc_tx_ota c_tx_inp c_tx_inn c_tx_outp c_tx_outn c_tx_cmc c_tx_vbn c_tx_ib c_vdda c_vss c_vdda c_vss ota
-xc_tx_cmfb c_tx_vdacp c_tx_vdacn c_tx_cmcfb c_tx_vbn c_tx_vcm c_vss c_vdda c_vdda c_vss c_vdda c_vss cmfb
-xc_tx_gatep c_tx_vdacp c_tx_holdp c_vdda c_vss c_vdda c_vss th_switch
-xc_tx_gaten c_tx_vdacn c_tx_holdn c_vdda c_vss c_vdda c_vss th_switch
-xc_tx_winp c_tx_inp c_vss cparasitic c=50f
-xc_tx_winn c_tx_inn c_vss cparasitic c=50f
-xc_tx_woutp c_tx_outp c_vss cparasitic c=50f
-xc_tx_woutn c_tx_outn c_vss cparasitic c=50f
+xc_tx_core c_tx_sump c_tx_sumn c_tx_vdacp c_tx_vdacn c_tx_holdp c_tx_holdn c_tx_vcm c_vss c_vdda c_vdda c_vss c_vdda c_vss c_vss c_vdda c_tx_ib c_vdda c_vss c_tx_chinp c_tx_chinn c_tx_inp c_tx_inn c_tx_cmcfb c_tx_cmc c_vdda c_vss core
 ic_tx_ib c_tx_ib c_vss 20u
 xc_tx_holdp c_tx_holdp c_vss cap_cmim w=63.2u l=63.2u
 xc_tx_wirep c_tx_holdp c_vss cparasitic c=1p
@@ -186,7 +158,7 @@ vc_tx_cm c_tx_cmc c_tx_cmcfb dc 0 ac 0
 ic_tx_cm c_vss c_tx_cmcfb dc 0 ac 0
 * The sense capacitors only hold charge, so a servo behind a large inductor sets the
 * operating point the switched refresh would reach.
-bc_tx_servo c_tx_servo c_vss v = v(c_tx_vbn) + (v(c_tx_vdacp) + v(c_tx_vdacn))/2 - v(c_tx_vcm)
+bc_tx_servo c_tx_servo c_vss v = v(xc_tx_core.vbn) + (v(c_tx_vdacp) + v(c_tx_vdacn))/2 - v(c_tx_vcm)
 lc_tx_servo c_tx_servo c_tx_cmcfb 1g
 
 

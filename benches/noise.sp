@@ -107,14 +107,14 @@ xdac
 + dhb0 dhb1 dhb2 dhb3 dhb4 dhb5 dhb6 dhb7 dhb8 dhb9 dhb10 dhb11 dhb12 dhb13 dhb14 dhb15 dhb16
 + dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
 + p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm sump sumn vdacp vdacn vdda vss scdac
-xcore sump sumn vdacp vdacn holdp_t holdn_t vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota_t ben benb vdda vss core
+xcore sump sumn vdacp vdacn holdp_t holdn_t vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota_t ben benb inp inn inp inn cmc cmc vdda vss core
 xhold_t holdp_t holdn_t folp_t foln_t vcm hcm hcmb ib_fol1_t ib_fol2_t ben benb vdda vss th
 rdcp sump vdacn 1g noisy=0
 rdcn sumn vdacp 1g noisy=0
 * The CMFB's control node holds only charge, so in DC it drifts to the clamp's leakage level. A
 * servo behind a large inductor sets the level that the switched refresh reaches.
 bservo servo 0 v = v(xcore.vbn) + (v(vdacp) + v(vdacn))/2 - v(vcm)
-lservo servo xcore.cmc 1g
+lservo servo cmc 1g
 xfilter_t folp_t foln_t outp_t outn_t hcm hcmb ib_flt1_t ib_flt2_t ben benb vdda vss sk
 
 .include spice/scdac.sp

@@ -41,7 +41,7 @@ xdac
 
 * CORE AND HOLD CAPACITORS
 iota vbias_ota vss 20u
-xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb vbias_ota vdda vss vdda vss core
+xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb vbias_ota vdda vss inp inn inp inn cmc cmc vdda vss core
 xc3p holdp vss cap_cmim w=63.2u l=63.2u
 xc3n holdn vss cap_cmim w=63.2u l=63.2u
 cfolp holdp vss 1.3p
@@ -52,7 +52,7 @@ rholdn holdn vcm 1g
 
 * The CMFB sense capacitors take their charge from the operating point, so the control node
 * starts near its settled level rather than at the gmin solution.
-.ic v(xcore.cmc)=0.9
+.ic v(cmc)=0.9
 
 * FOLLOWERS
 ifp bfp vss 10u
@@ -72,7 +72,7 @@ rsn sn vss 20k
 .include spice/core.sp
 
 .control
-save holdp holdn vdacp vdacn xcore.cmc fp fn sp sn vcm
+save holdp holdn vdacp vdacn cmc fp fn sp sn vcm
 tran 0.5n 1.34u 0 0.5n
 let held = (v(holdp) - v(holdn))*1000
 let cm = (v(vdacp) + v(vdacn))/2
@@ -86,7 +86,7 @@ meas tran hold5 find held at=1.00656e-06
 meas tran hold6 find held at=1.16932e-06
 meas tran hold7 find held at=1.33208e-06
 meas tran cm_end find cm at=1.30208e-06
-meas tran control_end find v(xcore.cmc) at=1.30208e-06
+meas tran control_end find v(cmc) at=1.30208e-06
 
 * OP-AMP INPUT OFFSETS
 let fp_mv = (v(fp) - v(vcm))*1000

@@ -24,6 +24,4 @@ xsn2p topn p2b vcm vdda sg13_hv_pmos w=2u l=0.4u ; mirror of the P side
 xsp2c botp p2 vbn vss sg13_hv_nmos w=1u l=0.45u ; bias side sits near 0.9 V
 xsn2c botn p2 vbn vss sg13_hv_nmos w=1u l=0.45u ; mirror of the P side
 
-* WIRE LOADS
-xccmc cmc vss cparasitic c=20f ; control wiring to both sink arrays
 .ends cmfb

@@ -45,8 +45,4 @@ xmoff5 cmc benb vss vss sg13_hv_nmos w=1u l=0.45u ; parks the common-mode contro
 xmoff6 outp benb vss vss sg13_hv_nmos w=1u l=0.45u ; defined output while off
 xmoff7 outn benb vss vss sg13_hv_nmos w=1u l=0.45u ; defined output while off
 
-* WIRE LOADS
-xcfn foldn vss cparasitic c=50f ; folding-node wiring across the pair
-xcfp foldp vss cparasitic c=50f ; matched to xcfn
-xctail tail vss cparasitic c=50f ; common-centroid tail wiring
 .ends ota

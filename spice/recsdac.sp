@@ -26,7 +26,7 @@ xdac
 + p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm sump sumn vdacp vdacn vdda vss scdac
 
 * OTA, CHOPPER, CMFB AND HOLD GATES
-xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota ben benb vdda vss core
+xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota ben benb inp inn inp inn cmc cmc vdda vss core
 
 * HOLD CAPACITORS AND FOLLOWERS
 xhold holdp holdn folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th
