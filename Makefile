@@ -25,16 +25,17 @@ build/streams/tone20k.txt: model/modulator.py Makefile | build/streams
 build/streams/tone1k.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --tone 0 1e3 --cycles 30 --out $@
 
-# Code 30 reaches the units at 7.5 us and code 26 follows for the droop.
+# The step waits 20 clocks for the chain to finish starting at ss_hot. Code 26 reaches the units
+# at 9.13 us for the droop.
 build/streams/step.txt: model/modulator.py Makefile | build/streams
-	$(MODULATOR) --levels 0 10 30 36 26 1 --cycles 52 --out $@
+	$(MODULATOR) --levels 0 20 30 36 26 1 --cycles 62 --out $@
 
 build/streams/code24.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --code 24 --cycles 22 --out $@
 
-# Code 16 reaches the units at 12.14 us, after the wake bench's settled window.
+# Code 16 reaches the units at 10.18 us, after the wake bench's settled window.
 build/streams/wake.txt: model/modulator.py Makefile | build/streams
-	$(MODULATOR) --levels 15 74 16 1 --cycles 90 --out $@
+	$(MODULATOR) --levels 15 62 16 1 --cycles 78 --out $@
 
 # SEQUENCER
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -119,11 +119,12 @@ def settle_figures(time, hold, p3, threshold, step_time, end_time=None):
     return {"settle_error_pct": 100.0 * abs(first - final) / abs(final)}
 
 
-def droop_mv(time, hold, p3, threshold, step_time, delay=5e-9, rise_share=0.2):
+def droop_mv(time, hold, p3, threshold, step_time, delay=5e-9, rise_share=0.03):
     """Largest movement of the held node from just after each P3 fall to the next P3 rise.
 
-    The hold ends where P3 starts to rise (rise_share of the logic threshold), because the gate
-    conducts before P3 reaches the threshold and the track has begun by then.
+    The hold ends where P3 leaves VSS (rise_share of the logic threshold). P3's rising edge couples
+    into the held node through the gate's overlap and its dummy before P3B falls, and that step
+    belongs to the next track, which the gate then takes over.
     """
     falls = crossings(time, p3, threshold, rising=False)
     rises = crossings(time, p3, rise_share * threshold, rising=True)

@@ -1,4 +1,4 @@
-recsdac step: code 0, then code 30 from the 11th clock and code 26 from the 47th
+recsdac step: code 0, then code 30 from the 21st clock and code 26 from the 57th
 .include benches/harness.inc
 .include benches/static_control.inc
 .include spice/recsdac.sp
@@ -8,12 +8,12 @@ recsdac step: code 0, then code 30 from the 11th clock and code 26 from the 47th
 * Under trap the ff_hot run stopped at 3.3 us with 'timestep too small' at VREFP, so this deck
 * integrates with gear, as the first cut's decks did.
 .option method=gear
-.tran 1n 8.3u 0 0.5n uic
+.tran 1n 9.93u 0 0.5n uic
 .control
 save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3)
 run
 let output = v(outp) - v(outn)
-meas tran fullscale_v avg output from=6.85u to=7.5u
+meas tran fullscale_v avg output from=8.4776u to=9.1276u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3)

@@ -1,4 +1,4 @@
-recsdac wake: EN at 0.5 us, code 15 with DWA, a step to code 16 at 12.14 us, sequencer in d_cosim
+recsdac wake: EN at 0.5 us, code 15 with DWA, a step to code 16 at 10.18 us, sequencer in d_cosim
 .include benches/harness.inc
 .include benches/soc_reference.inc
 .include spice/recsdac.sp
@@ -27,10 +27,10 @@ rhold_cm hold_cm_source hold_cm 1k
 rready ready_source ready 1k
 cready ready 0 10f
 
-* WAKE releases the outputs 25 clocks after BIAS_REQ, near 5 us. The output common mode rises
-* 1.5 V through both filter sections and settles by about 9 us at ss_cold, the code steps from 15
-* to 16 at 12.14 us, and the last 2.2 us read the step.
-.tran 1n 14.4u 0 0.5n uic
+* WAKE releases the outputs 25 clocks after BIAS_REQ, near 5 us. The filter is precharged in WAKE,
+* so the output settles by about 7.2 us at ss_cold, the code steps from 15 to 16 at 10.18 us, and the
+* last 2.2 us read the step.
+.tran 1n 12.45u 0 0.5n uic
 .control
 save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3) v(ready)
 run

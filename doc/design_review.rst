@@ -23,7 +23,7 @@ No limit of the specification was eased.
      - serious
      - Uneven phases: P1 of 30 to 40 ns, P2 of about 120 ns, t_dg of 40 to 55 ns and a track window of
        at least 65 ns. OTA at 2.4 mA (0.6 mA per side), op-amps cut to 0.3 mA each.
-     - ``step`` bench, row ``settle``, at every corner (schematic now, extracted once the core is drawn)
+     - ``step`` bench, row ``settle``, at every corner with the extracted core in place
    * - 2
      - Offset budget summed wrong: the planned sigmas give 4.9 mV at 3 sigma, and the excursion row
        starts from 0 V differential, so offset alone filled the 5 mV.
@@ -119,9 +119,9 @@ shows it.
        Layout capacitance on the OTA's inputs, folding nodes and outputs can slow the transfer
        while the loop margin and LVS still pass.
      - serious
-     - The core's configuration of kind analog gets a settle row (0.1 %, every corner) whose bench
-       runs the code 0 to 30 step through the chain with the extracted core in place.
-     - not built yet (``core_settle_extracted`` in signoff/pending)
+     - Core is drawn and listed with its layout in the chain's configuration, so every bench that
+       holds it, the code 0 to 30 step among them, runs core's extraction at every corner.
+     - ``step`` bench, row ``settle``, on the extracted core
    * - 13
      - An excursion read from the four-period average turns a 20 mV, 100 ns pop into 3.1 mV.
      - moderate

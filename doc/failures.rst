@@ -85,6 +85,21 @@ Op-amp, track-and-hold and filter
   v2 with the PMOS fold sources back at 4 um gave 45.8 and 39.2 deg. The higher unity gain of the
   wider pairs leaves too little phase, so the open fix must keep the unity gain while the pairs'
   share of gm grows. The rows stay in signoff/pending.
+- **Filter precharge, attempts 2 to 4.** Switches of 250 Ohm from VCM on the middle and input
+  nodes, closed while hold_cm and bias_en are high, gave 6.1 to 30.1 mV of excursion over five
+  samples of a rewake block bench at tt, because the op-amps wake with their inputs at VCM and slew
+  their outputs from VSS to 1.5 V at different moments, and C1 kicks the held nodes. A 100 Ohm output
+  join beside them still gave 7.0 to 12.9 mV. The joins alone with a hard 100 Ohm output join gave
+  1.6 to 13.1 mV, because the join's current (the op-amps' offset difference over 100 Ohm) steps
+  each output when it opens at once. With bypasses and a soft output join but hard inner joins, the
+  inner joins opened first and left a 2 to 3 mV bump (1.09 to 3.51 mV). The kept design precharges
+  through the followers: while hold_cm is high each 20 kOhm resistor is bypassed by about 7.5 kOhm,
+  so the poles sit near 1 MHz and the followers, whose inputs are at VCM, charge every filter node,
+  and each op-amp only follows its own input. The output join opens first on a 1 MOhm, 1 pF ramp
+  and the inner joins and bypasses about three times later. Small devices close the gates at once
+  when hold_cm rises, because a slow close left the common mode at 1.435 V after a short OFF at
+  ss_cold. The rewake block bench reads 1.18 to 3.40 mV over five samples at tt, against 1.40 to
+  5.71 mV with the joins alone, and the whole-chain wake at tt 1.49 to 3.12 mV (schematic).
 - **Filter precharge made the wake-up worse.** Switches from VCM on every capacitor node of both
   sections and both outputs, closed while hold_cm and bias_en are high, gave 12.8 to 22.6 mV of
   excursion in five mismatch samples of the ``rewake`` bench at tt, against 1.4 to 5.7 mV with the
@@ -128,6 +143,72 @@ Bias, level shifters, clock generator and sequencer
   the delay. The P3 ramp capacitor was retuned to 254 fF.
 - **Repeated port name in the synthesised sequencer.** Yosys merged the bias_req and clk_en flops.
   Kit buffer cells now drive every output, as the macro needs anyway.
+
+- **Step made before the chain had started at ss_hot.** The step deck released hold_cm at 1 us
+  and stepped the code at 1.72 us, but the chain needs 2.66 us from the bias request at ss_hot
+  (``startup`` bench). The P follower sat at 1.51 V with 0.69 V at its input until 1.38 us, and both
+  were still about 10 mV off at the step, which the settle figure counted. The step now comes at
+  the 21st clock and the run is 9.93 us (settle 0.102 % at ss_hot, 0.013 % at ss_cold with full scale
+  1.653 V; schematic, ``signoff sim`` with method=gear).
+- **Droop figure read P3's own rising edge.** The largest movement in every hold sat in the 100 ps
+  while P3 climbs to 0.1 VDDA, before P3B falls, through the gate's overlap and its PMOS dummy
+  (4.1 mV on holdp at tt, code 30, and the same 2.16 mV in the steady holds before the step). The
+  figure followed where the solver's points fell on that edge (trap against gear). The hold now ends
+  where P3 leaves VSS: 1.39 mV tt, 0.35 mV ss_cold, 0.32 mV ss_hot and 1.40 mV ff_hot on the same
+  gear waves (schematic), against 2.77, 1.92, 1.71 and 3.27 mV before.
+- **Followers not faster without other costs.** Four tail units took settle at ss_hot to 0.047 %
+  in a core and follower bench, but ff_hot to 0.146 to 0.256 % and the chain's ss_hot to 0.162 %,
+  with 15.75 mW at tt. Four tails with 0.85 or 0.80 of the Miller capacitance slowed the start-up
+  to 3.07 us at ss_hot, because the larger fold and tail sinks load the bias nodes. Half the Miller
+  capacitance overshot by 122 mV, three fold units changed nothing, and a nulling factor of 1.5 to 2
+  left a gain margin of -3 dB at ss_cold. None was kept. Near either end of the held range at 3.0 V
+  only one input pair works, and the follower's unity gain falls from 13 to 7 or 8 MHz.
+
+Core layout
+-----------
+
+- **LVS found 184 nets against 46.** In the mirrored half of each row the source and drain bars
+  were sized from the first and last column in drawn order, so they missed columns. The bars now
+  span the true minimum and maximum.
+- **Untied wells and substrate in LVS.** PMOS rows got p-taps. The tap follows the row's device type
+  now.
+- **V1.c1 and M2.c1 at the strip ends** (137 and 255 markers). Vias on the 0.16 um end columns
+  overhung their strips, which are now 0.1 um longer at each end.
+- **LU.a in the input pair rows** (4 markers). The rows had n-well ties only at their ends, so parts
+  lay more than 20 um from a tie. A tie sits on the axis as well.
+- **pm_ota not counted on the drawn core.** The loops deck held the op-amps and DAC units, which
+  core's configuration does not draw. The deck now brings their schematics itself.
+- **20 um fingers made 549 extracted devices.** Magic writes one device for each finger, so the
+  core_loops run took 2 min 55 s. Fingers of 40 to 50 um give 275 devices and 1 min 53 s.
+
+- **Drawn core settled to 0.113 % at ss_hot** (``core_step``, extracted, against 0.090 % on the
+  schematic). Two causes. The CMFB sense track ran between the chb and P1 tracks across the row
+  (18.5 fF to P1) and its trunk lay beside gaten, so each P1 edge put about 55 fC on the node that
+  holds the common-mode charge and P2 ran with the output common mode at 1.68 to 1.72 V. The sense
+  net now has empty tracks beside it (3.6 fF to P1, 4.1 fF to gaten), which gave 0.100 %. The
+  schematic itself read 0.081 to 0.090 % there, limited by slewing C3 and then a linear tail, and
+  of a wider PMOS cascode (0.080 %), wider hold gates (0.078 %) and a wider input pair (0.041 %) on
+  the schematic only the pair paid. The pair is twice as wide at the same current, and the drawn
+  core reads 0.057 % at ss_hot, with pm_ota 69.5 deg at worst (ss_cold).
+- **Mirror fingers wider than their references.** The drawn mirrors have 45 to 50 um fingers and
+  their reference devices 2.5 to 8 um, so the drawn core draws 11 % less than its first schematic at
+  tt (2.225 mA against 2.496 mA) and 5 % less at ss_hot, and its output common mode sits about
+  50 mV higher. At ss_cold the held common mode sat 97 mV above VCM (``core_step``, schematic with
+  the drawn finger counts), and the whole-chain wake run failed its common-mode check there. With
+  the folding sinks alone back at their reference's 2.5 um fingers the common mode sits 4 mV off at
+  ss_cold, and wider PMOS fingers changed nothing. The sinks are drawn with 2.5 um fingers in a row
+  of their own, so the core is 263.8 by 444.1 um. At ff_hot cmc still sits 35 mV above vbn.
+- **Held node moved 2.1 mV inside each hold on the drawn core** (``core_step`` at ss_hot, extracted,
+  against 0.02 mV on the schematic; the step bench read 3.36 mV at ff_hot and 2.66 mV at tt). Each
+  hold gate's first-metal source and drain strips couple its DAC side to its hold side by about
+  8 fF, and the hold trunk ran beside the CMFB refresh plate, which follows the DAC output in P1.
+  When the DAC output resets during the hold both move the held node. An always-off copy of each
+  gate from the other side's DAC output makes the gate's coupling common mode, and the hold nets
+  now have empty trunk slots beside them. The same bench reads 0.59 mV at ss_hot, 0.64 mV at tt and
+  0.71 mV at ff_hot.
+- **Input chopper too slow for the wider pair.** With 4.59 pF on each OTA gate the 90 um switches
+  gave R_on (C_g + C_j) of 0.397 ns at ss_hot against 0.24 ns. They are 160 um now (0.229 ns), and
+  the chop phase carries at most 1.77 pF, inside the 2 pF that the clkgen bench loads it with.
 
 Whole chain and benches
 -----------------------

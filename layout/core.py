@@ -28,6 +28,12 @@ TAP_EVERY = 16.0
 TRACK_PITCH = 0.8
 TRUNK_PITCH = 1.0
 
+# The CMFB's sense node keeps the charge that sets the output common mode through P2, so a clock
+# or an OTA input beside it moves that level. Its tracks and trunks get empty neighbours, and the
+# straps of its switches stand twice as far apart. The slots mirrored to its trunk stay empty as
+# well, so that every differential trunk keeps neighbours mirrored to its partner's.
+QUIET = {"cmsense", "holdp", "holdn"}
+
 
 # DRAWING
 def nm(value):
@@ -79,7 +85,8 @@ class Mos:
         self.cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         active = max(boxes(self.cell, (1, 0)), key=lambda box: box.area())
         self.width, self.height = active.width() / 1000, active.height() / 1000
-        self.slot = max(self.width, SLOT_MIN)
+        self.spread = 2.0 if QUIET & set(self.nets) else 1.0
+        self.slot = max(self.width, SLOT_MIN + 2 * (self.spread - 1.0))
 
     def draw(self, x, y, mirrored):
         left = x + (self.slot - self.width) / 2
@@ -89,7 +96,7 @@ class Mos:
         fingers = [move * box for box in boxes(self.cell, (5, 0))]
         sources, drains = columns[0::2], columns[1::2]
         h = self.height
-        straps = [x + self.slot / 2 + offset for offset in ((1.0, 0.0, -1.0) if mirrored else (-1.0, 0.0, 1.0))]
+        straps = [x + self.slot / 2 + offset for offset in ((self.spread, 0.0, -self.spread) if mirrored else (-self.spread, 0.0, self.spread))]
 
         # GATES JOINED ABOVE THE ACTIVE
         poly_left, poly_right = span(fingers)
@@ -171,19 +178,21 @@ def n(source, gate, drain, w, l, ng):
 
 # ROWS
 # A row lists its items outward from the axis, the left half and then the right half, which is
-# drawn mirrored. Fingers are 40 to 50 um wide, because Magic writes one device for each finger
-# and every device costs the chain's simulations time.
+# drawn mirrored. Fingers are 40 to 75 um wide, because Magic writes one device for each finger
+# and every device costs the chain's simulations time. The folding sinks keep the 2.5 um fingers of
+# their reference, because wide fingers there moved the output common mode 97 mV at ss_cold.
 
 def switches_pmos(a):
     b = "n" if a == "p" else "p"
     return [
         p(f"out{b}", "p1b", f"in{a}", 320, 0.4, 8),        # C2 reset
-        p(f"in{a}", "chb", f"sum{a}", 90, 0.4, 2),         # input chopper, straight
-        p(f"in{b}", "ch", f"sum{a}", 90, 0.4, 2),          # input chopper, crossed
+        p(f"in{a}", "chb", f"sum{a}", 160, 0.4, 4),        # input chopper, straight
+        p(f"in{b}", "ch", f"sum{a}", 160, 0.4, 4),         # input chopper, crossed
         p(f"vdac{a}", "chb", f"out{a}", 180, 0.4, 4),      # output chopper, straight
         p(f"vdac{b}", "ch", f"out{a}", 180, 0.4, 4),       # output chopper, crossed
         p(f"hold{a}", "p3b", f"vdac{a}", 80, 0.4, 2),      # hold gate
         p(f"hold{a}", "p3", f"hold{a}", 40, 0.4, 1),       # hold gate dummy
+        p(f"hold{a}", "vdda", f"vdac{b}", 80, 0.4, 2),     # hold gate copy, always off, crossed
         p(f"vdac{a}", "p1b", f"top{a}", 2, 0.4, 1),        # CMFB, across the sense capacitor
         p("vcm", "p2b", f"top{a}", 2, 0.4, 1),             # CMFB, refresh from VCM
     ]
@@ -193,12 +202,13 @@ def switches_nmos(a):
     b = "n" if a == "p" else "p"
     return [
         n(f"out{b}", "p1", f"in{a}", 160, 0.45, 4),
-        n(f"in{a}", "ch", f"sum{a}", 90, 0.45, 2),
-        n(f"in{b}", "chb", f"sum{a}", 90, 0.45, 2),
+        n(f"in{a}", "ch", f"sum{a}", 160, 0.45, 4),
+        n(f"in{b}", "chb", f"sum{a}", 160, 0.45, 4),
         n(f"vdac{a}", "ch", f"out{a}", 180, 0.45, 4),
         n(f"vdac{b}", "chb", f"out{a}", 180, 0.45, 4),
         n(f"hold{a}", "p3", f"vdac{a}", 40, 0.45, 1),
         n(f"hold{a}", "p3b", f"hold{a}", 20, 0.45, 1),
+        n(f"hold{a}", "vss", f"vdac{b}", 40, 0.45, 1),
         n(f"vdac{a}", "p1", f"top{a}", 2, 0.45, 1),
         n("cmsense", "p1", f"bot{a}", 1, 0.45, 1),
         n("vcm", "p2", f"top{a}", 2, 0.45, 1),
@@ -215,11 +225,11 @@ B = dict(gate="gaten", drain="foldp")
 
 
 def unit(side):
-    return p("tail", side["gate"], side["drain"], 450, 0.4, 9)
+    return p("tail", side["gate"], side["drain"], 900, 0.4, 12)
 
 
 def dummy():
-    return p("tail", "tail", "tail", 50, 0.4, 1)
+    return p("tail", "tail", "tail", 75, 0.4, 1)
 
 
 ROWS = [
@@ -247,9 +257,11 @@ ROWS = [
                 p("vdda", "vbpl", "pref", 8, 1, 1),
                 p("vdda", "ben", "vbpc", 1, 0.4, 1)]),
     dict(kind="n", well="vss",
+         left=[n("vss", "vbn", "foldn", 225, 1, 90)],           # folding sink
+         right=[n("vss", "vbn", "foldp", 225, 1, 90)]),
+    dict(kind="n", well="vss",
          left=[n("foldn", "vbnc", "outn", 300, 0.5, 6),         # folding cascode
-               n("vss", "vbn", "foldn", 225, 1, 5),             # folding sink
-               n("vss", "cmc", "foldn", 75, 1, 2),              # common-mode sink
+               n("vss", "cmc", "foldn", 75, 1, 30),              # common-mode sink
                n("nref", "vbnc", "vbn", 5, 0.5, 1),             # sink reference
                n("vss", "vbn", "nref", 2.5, 1, 1),
                n("ncbias", "vbnc", "vbnc", 5, 0.5, 1),          # cascode bias replica
@@ -257,8 +269,7 @@ ROWS = [
                n("vss", "benb", "vbn", 1, 0.45, 1),             # power-down clamps
                n("vss", "benb", "outn", 1, 0.45, 1)],
          right=[n("foldp", "vbnc", "outp", 300, 0.5, 6),
-                n("vss", "vbn", "foldp", 225, 1, 5),
-                n("vss", "cmc", "foldp", 75, 1, 2),
+                n("vss", "cmc", "foldp", 75, 1, 30),
                 n("vss", "vbn", "vbpc", 2.5, 1, 1),             # PMOS cascode bias
                 n("vss", "vbn", "lref", 2.5, 1, 1),             # load reference
                 n("lref", "vbnc", "vbpl", 5, 0.5, 1),
@@ -297,10 +308,14 @@ PARTNERS = {net for net in ALL_NETS if partner(net) in ALL_NETS}
 
 
 def channel_order(nets):
-    """Lone nets first, then the pairs nested, so that each p track has its partner's neighbours."""
+    """Quiet nets first, each with two empty tracks above, then lone nets, then the pairs nested,
+    so that each p track has its partner's neighbours."""
     stems = sorted({stem(net) for net in nets if net in PARTNERS and partner(net) in nets})
     lone = sorted(net for net in nets if stem(net) not in stems or net not in PARTNERS)
-    return lone + [f"{name}p" for name in stems] + [f"{name}n" for name in reversed(stems)]
+    quiet = [net for net in lone if net in QUIET]
+    lone = [net for net in lone if net not in QUIET]
+    spaced = [track for net in quiet for track in (net, None, None)]
+    return spaced + lone + [f"{name}p" for name in stems] + [f"{name}n" for name in reversed(stems)]
 
 
 # PLACEMENT
@@ -332,7 +347,7 @@ for row in reversed(ROWS):
     straps.append(found)
     nets = channel_order({net for net, _, _ in found})
     bottom = y + height + 1.4
-    channels.append({net: bottom + index * TRACK_PITCH for index, net in enumerate(nets)})
+    channels.append({net: bottom + index * TRACK_PITCH for index, net in enumerate(nets) if net})
     y = bottom + len(nets) * TRACK_PITCH + 1.6
 
 # WELLS AND THICK OXIDE
@@ -379,8 +394,14 @@ for net in sorted({net for net, _ in tracks}):
     xs = [x for (other, _), found in tracks.items() if other == net for x in found]
     mirrored = partner(net) in PARTNERS
     choices = [slot for slot in free if not mirrored or -slot in free]
+    if net in QUIET:
+        choices = [slot for slot in choices if all(spare in free for spare in (slot - TRUNK_PITCH, slot + TRUNK_PITCH))]
     slot = min(choices, key=lambda slot: (abs(slot - sum(xs) / len(xs)), slot))
     trunk(net, slot)
+    if net in QUIET:
+        for spare in (slot - TRUNK_PITCH, slot + TRUNK_PITCH, -slot, -slot - TRUNK_PITCH, -slot + TRUNK_PITCH):
+            if spare in free and not (mirrored and spare == -slot):
+                free.remove(spare)
     if mirrored:
         trunk(partner(net), -slot)
 

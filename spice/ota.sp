@@ -17,23 +17,23 @@ xmb11 vbpl vbpc pref vdda sg13_hv_pmos w=5u l=0.5u ; cascode copies the load-sou
 xmb12 pref vbpl vdda vdda sg13_hv_pmos w=8u l=1u ; 10 uA unit of the 0.6 mA loads
 
 * INPUT PAIR AND TAIL
-xm0 tail ib vdda vdda sg13_hv_pmos w=960u l=1u ng=120 ; 1.2 mA, 60 units, 0.2 V saturation against 0.7 V available at 3.0 V
-xm1 foldn inp tail tail sg13_hv_pmos w=1800u l=0.4u ng=90 ; 720 um2, deep in weak inversion for the gm that settles the 55 ns t_dg case
-xm2 foldp inn tail tail sg13_hv_pmos w=1800u l=0.4u ng=90 ; matched to xm1
+xm0 tail ib vdda vdda sg13_hv_pmos w=960u l=1u ng=20 ; 1.2 mA, 60 units, 0.2 V saturation against 0.7 V available at 3.0 V
+xm1 foldn inp tail tail sg13_hv_pmos w=3600u l=0.4u ng=48 ; 1440 um2, the gm that settles C3's full-scale step to 0.07 % at ss, 125 C without more current
+xm2 foldp inn tail tail sg13_hv_pmos w=3600u l=0.4u ng=48 ; matched to xm1
 
 * FOLDING SINKS
-xm3 foldn vbn vss vss sg13_hv_nmos w=225u l=1u ng=90 ; 0.9 mA fixed part, 90 units
+xm3 foldn vbn vss vss sg13_hv_nmos w=225u l=1u ng=90 ; 0.9 mA fixed part, 90 units of the reference's finger
 xm4 foldp vbn vss vss sg13_hv_nmos w=225u l=1u ng=90 ; matched to xm3
-xm3c foldn cmc vss vss sg13_hv_nmos w=75u l=1u ng=30 ; 0.3 mA common-mode part, 30 units
+xm3c foldn cmc vss vss sg13_hv_nmos w=75u l=1u ng=30 ; 0.3 mA common-mode part, 30 units, so cmc sits at vbn
 xm4c foldp cmc vss vss sg13_hv_nmos w=75u l=1u ng=30 ; matched to xm3c
 
 * CASCODES
-xm5 outn vbnc foldn vss sg13_hv_nmos w=300u l=0.5u ng=15 ; 0.6 mA, wide for 0.2 V saturation at the 0.666 V output low
-xm6 outp vbnc foldp vss sg13_hv_nmos w=300u l=0.5u ng=15 ; matched to xm5
-xm7 outn vbpc loadn vdda sg13_hv_pmos w=300u l=0.5u ng=15 ; 0.6 mA, 0.25 V saturation keeps 2.334 V in reach at 3.0 V
-xm8 outp vbpc loadp vdda sg13_hv_pmos w=300u l=0.5u ng=15 ; matched to xm7
-xm9 loadn vbpl vdda vdda sg13_hv_pmos w=480u l=1u ng=60 ; 0.6 mA, 60 units
-xm10 loadp vbpl vdda vdda sg13_hv_pmos w=480u l=1u ng=60 ; matched to xm9
+xm5 outn vbnc foldn vss sg13_hv_nmos w=300u l=0.5u ng=6 ; 0.6 mA, wide for 0.2 V saturation at the 0.666 V output low
+xm6 outp vbnc foldp vss sg13_hv_nmos w=300u l=0.5u ng=6 ; matched to xm5
+xm7 outn vbpc loadn vdda sg13_hv_pmos w=300u l=0.5u ng=6 ; 0.6 mA, 0.25 V saturation keeps 2.334 V in reach at 3.0 V
+xm8 outp vbpc loadp vdda sg13_hv_pmos w=300u l=0.5u ng=6 ; matched to xm7
+xm9 loadn vbpl vdda vdda sg13_hv_pmos w=480u l=1u ng=10 ; 0.6 mA, 60 units
+xm10 loadp vbpl vdda vdda sg13_hv_pmos w=480u l=1u ng=10 ; matched to xm9
 
 * POWER-DOWN CLAMPS
 xmoff1 ib ben vdda vdda sg13_hv_pmos w=2u l=0.4u ; parks the PMOS gates at VDDA
