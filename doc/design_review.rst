@@ -88,7 +88,7 @@ No limit of the specification was eased.
        hardest case.
      - moderate
      - Added to the crossing runs made before the corners are closed.
-     - crossing runs (not made yet, listed in signoff/pending)
+     - crossing runs (``make crossings``, doc/crossings.rst, made on the schematic before the core was drawn)
 
 Second review
 -------------
@@ -192,10 +192,12 @@ time by one reviewer with no part in it, working cases by hand against the kit's
    * - 20
      - With the outputs joined, the op-amps' start still shows 3 to 6 mV of differential.
      - moderate
-     - A VCM precharge of every filter node was built and measured, and made the excursion worse
-       (``rewake`` bench, five samples at tt, schematic: 12.8 to 22.6 mV against 1.4 to 5.7 mV with
-       the joins alone), so the joins stay. Open.
-     - ``rewake`` with mismatch; ``filter_precharge`` in signoff/pending
+     - Switches from VCM made the op-amps slew against them and kick the held nodes. The filter is
+       now precharged through the followers instead: while hold_cm is high each filter resistor is
+       bypassed, the followers hold every node at VCM, and the joins open in order on slow ramps.
+       The rewake block bench reads 1.18 to 3.40 mV over five samples at tt, against 1.40 to 5.71 mV
+       with the joins alone (schematic).
+     - ``wake`` and ``rewake`` with mismatch; the wake run is 12.45 us instead of 14.4 us
    * - 21
      - The follower target was set on 0.83 V, while each side moves 1.667 V in the full-scale step.
      - serious
@@ -206,7 +208,8 @@ time by one reviewer with no part in it, working cases by hand against the kit's
      - A 1 um input pair drops the transfer loop to 30 to 40 MHz and settles in 73 to 96 ns at ss,
        125 C, against a 65 ns window.
      - serious
-     - Chopping instead of a longer pair; the pair stays 1800/0.4 um.
+     - Chopping instead of a longer pair. The drawn core needed more gm, so the pair is 3600/0.4 um
+       at the same current and the input chopper switches are 160 um.
      - ``settle``, ``pm_ota``
    * - 23
      - The OUTP-OUTN join holds only about 15 % of a difference against the op-amps' 10 Ohm, so a

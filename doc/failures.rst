@@ -105,7 +105,7 @@ Op-amp, track-and-hold and filter
   excursion in five mismatch samples of the ``rewake`` bench at tt, against 1.4 to 5.7 mV with the
   joins alone. While the bias ramps, the op-amps swing their outputs from about 1.0 V to 0.5 V and
   back to 1.5 V against the 1 kOhm switches, and the two sides differ by about 20 mV during those
-  swings. The joins stay, and the precharge is an open item.
+  swings. That attempt was not kept, and attempts 2 to 4 are above.
 
 Bias, level shifters, clock generator and sequencer
 ---------------------------------------------------
@@ -163,6 +163,10 @@ Bias, level shifters, clock generator and sequencer
   capacitance overshot by 122 mV, three fold units changed nothing, and a nulling factor of 1.5 to 2
   left a gain margin of -3 dB at ss_cold. None was kept. Near either end of the held range at 3.0 V
   only one input pair works, and the follower's unity gain falls from 13 to 7 or 8 MHz.
+
+- **Planted fault no longer applied.** The CI run of the drawn core ended SIGNOFF FAIL because the
+  patch of gate_on_p2 still carried core's instance line without the break pins. The patch now
+  carries the new line.
 
 Core layout
 -----------
@@ -288,22 +292,28 @@ Whole chain and benches
 Open
 ----
 
-- **First hold after the full-scale step 0.171 % off at ss_hot** (0.0019 % tt, 0.038 % ss_cold,
-  0.039 % ff_hot; CI run of this revision). The faster followers cured ff_hot (0.176 % before) but
-  ss_hot went from 0.054 % to 0.171 %. The core alone settles to 0.091 % at ss_hot in the tightest
-  phases of the budget, and the followers' input charge adds the rest. The row stays in
-  signoff/pending.
-- **Droop after the 4-code step over 1.7 mV at every corner under gear** (3.27 mV ff_hot, 2.77 mV
-  tt, 1.92 mV ss_cold, 1.71 mV ss_hot; ``signoff sim`` of the step deck, schematic). Trap gave 1.37,
-  0.31 and 1.86 mV at tt, ss_cold and ss_hot in the CI run, so the figure also follows the
-  integration method. The follower
-  bench alone reads 1.25 mV at worst. Not attempted yet.
-- **Op-amp input offsets over their 0.4 mV sigma lines** (above). The chain's offset holds its
-  3.8 mV line (3.69 mV at 3 sigma) and the worst wake excursion over five samples is 4.40 mV.
+Figures here are from ``signoff sim`` runs of the step and offset decks on the extracted core
+(commit "Core sinks at their reference's finger, crossed hold-gate copies, wider input chopper,
+filter precharged through the followers, later step and shorter wake run"). The CI run's own
+figures are in the README.
+
+- **First hold after the full-scale step 0.134 % off at ss_hot** (0.019 % tt, 0.018 % ss_cold,
+  0.037 % ff_hot). The drawn core alone settles to 0.059 % there (``core_step``), so the followers
+  add the rest. Near either end of the held range at 3.0 V only one of their input pairs works and
+  their unity gain falls to 7 or 8 MHz. The follower's bias start-up and then its tail current are
+  the next things to change. The row stays in signoff/pending.
+- **Droop after the 4-code step over 1.7 mV at tt and ff_hot** (1.85 and 1.93 mV; 0.56 mV ss_hot,
+  0.77 mV ss_cold). The drawn core alone moves the held node 0.64 to 0.71 mV, so the followers and
+  the filter add about 1.2 mV at those corners. The row stays in signoff/pending.
+- **Chain offset over its line on the drawn core** (-4.38 mV at 3 sigma, 20 samples at tt, against
+  3.69 mV on the schematic before). The samples have a mean of -0.48 mV, which points to an
+  asymmetry of the drawn core that is not found yet. Not attempted yet.
+- **Op-amp input offsets over their 0.4 mV sigma lines** (above).
 - **Clock generator at the capacitor corner opposite to the transistors** (doc/crossings.rst).
   Each delay is a MIM ramp charged by a fixed 10 uA to an inverter's trip point, so the MIM corner
   moves it by 10 % against a window of 10 ns (t_p1) and 15 ns (t_dg).
-- **Step bench stopped at ff_hot under trap** with 'timestep too small' at VREFP after 3.3 us in the
-  CI run. The step deck now integrates with gear.
+- **Common-mode control 35 mV off at ff_hot.** With the sinks at their reference's finger, cmc sits
+  4 mV from vbn at ss_cold and 35 mV at ff_hot (``core_step``, extracted), so the PMOS mirrors' wide
+  fingers still count there.
 - **Nominal wake runs show microvolts**, because the nominal chain is exactly symmetric at code 15.
   The wake is judged by the mismatch samples and by the checks of the wake figure.

@@ -27,61 +27,66 @@ latch and the output clamps stay on VDDD.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 at the corners
-that the locked limits name (tt, ss_cold, ss_hot, ff_hot), and the worst corner is given. They come
-from one `.ci/run` on a clean clone of commit "Crossing runs recorded" (the CI run below), except
-the step bench at ff_hot, which stopped there under trap and was run again under gear with
-`signoff sim signoff/recsdac.toml step --corner ff_hot`. The step figures at the other corners
-are from trap, which the deck used in that run; the deck was then run once more under gear at
-tt, ss_cold and ss_hot with `signoff sim`, and those figures are given beside them. Rows marked open are in `signoff/pending`
-with their reason.
+Core is drawn, and every figure of a bench that holds it comes from its capacitance extraction.
+The other blocks are simulated on their schematics. All figures come from one `.ci/run` on a clean
+clone of commit "Chain offset on the drawn core listed as open" (the CI run below), in ngspice 45 at
+the corners that the locked limits name (tt, ss_cold, ss_hot, ff_hot), and the worst corner is
+given. Rows marked open are in `signoff/pending` with their reason. signoff's table calls every row "on the schematic", because the op-amps, bias, DAC units and level shifters are not drawn yet.
 
-| Row | Limit | Worst figure | Corner | State |
-|---|---|---|---|---|
-| tone_amplitude | 2.75 to 2.90 Vpp | 2.802 Vpp | tt | met |
-| tone_fit | at most -40 dB | -50.8 dB | tt | met |
-| fullscale_step | 1.62 to 1.72 V | 1.652 V | ss_cold | met |
-| glitch_deglitched | at most 10 mV | 3.22 mV | tt | met |
-| glitch_aligned | at least 100 mV | 563 mV | tt | met |
-| settle | at most 0.1 % | 0.171 % | ss_hot | open (0.0019 % tt, 0.038 % ss_cold, 0.039 % ff_hot; 0.175 % at ss_hot under gear) |
-| noise (estimate) | at most 30 uVrms | 18.8 uVrms | ss_hot | met |
-| noise_stretch (estimate) | at most 20 uVrms | 18.8 uVrms | ss_hot | met |
-| pm_ota | at least 55 deg | 76.3 deg | ss_cold | met |
-| pm_ota_cm | at least 55 deg | 87.9 deg | tt | met |
-| pm_follower | at least 55 deg | 60.8 deg | ff_hot | met |
-| pm_filter | at least 55 deg | 71.2 deg | ff_hot | met |
-| wake_time | at most 20 us | 8.33 us | ss_cold | met |
-| wake_excursion | at most 5 mV | 0.006 mV | ss_hot | met |
-| wake_excursion_mismatch | at most 5 mV | 4.40 mV | tt sample 1 | met (1.47 to 4.40 mV over 5 samples) |
-| pd_current | at most 2 uA | 1.20 uA | ff_hot | met |
-| active_power | at most 16 mW | 15.1 mW | tt | met |
-| model_sndr, model_noise | | | | not built |
-| sequencer_bench, sequencer_reset, flow rows | | | | not built |
+| Row | Limit | Worst figure | Corner | Source | State |
+|---|---|---|---|---|---|
+| tone_amplitude | 2.75 to 2.90 Vpp | 2.806 Vpp | tt | extracted core | met |
+| tone_fit | at most -40 dB | -50.9 dB | tt | extracted core | met |
+| fullscale_step | 1.62 to 1.72 V | 1.654 V | ss_cold | extracted core | met |
+| glitch_deglitched | at most 10 mV | 2.10 mV | tt | extracted core | met |
+| glitch_aligned | at least 100 mV | 554 mV | tt | extracted core | met |
+| settle | at most 0.1 % | 0.134 % | ss_hot | extracted core | open (0.019 % tt, 0.018 % ss_cold, 0.037 % ff_hot) |
+| noise (estimate) | at most 30 uVrms | 18.4 uVrms | ss_hot | extracted core | met |
+| noise_stretch (estimate) | at most 20 uVrms | 18.4 uVrms | ss_hot | extracted core | met |
+| pm_ota | at least 55 deg | 71.1 deg | ss_cold | extracted core | met |
+| pm_ota_cm | at least 55 deg | 88.8 deg | tt | extracted core | met |
+| pm_follower | at least 55 deg | 60.8 deg | ff_hot | schematic | met |
+| pm_filter | at least 55 deg | 71.2 deg | ff_hot | schematic | met |
+| wake_time | at most 20 us | 6.64 us | ss_cold | extracted core | met |
+| wake_excursion | at most 5 mV | 0.049 mV | ff_hot | extracted core | met |
+| wake_excursion_mismatch | at most 5 mV | 2.48 mV | tt | extracted core | met (0.86 to 2.48 mV over 5 samples) |
+| pd_current | at most 2 uA | 1.17 uA | ff_hot | extracted core | met |
+| active_power | at most 16 mW | 15.07 mW | tt | extracted core | met |
+| model_sndr, model_noise | | | | | not built |
+| sequencer_bench, sequencer_reset, flow rows | | | | | not built |
+
+signoff/core.toml holds pm_ota on the drawn core by itself: 71.1 deg at ss_cold (SIGNOFF PASS, with
+DRC, LVS, the extraction and the layout fault).
 
 The project's own rows:
 
-| Row | Limit | Worst figure | Corner | State |
-|---|---|---|---|---|
-| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 3.27 mV | ff_hot | open (under gear 2.77 mV tt, 1.92 mV ss_cold, 1.71 mV ss_hot; under trap 1.37, 0.31 and 1.86 mV) |
-| hold_droop_follower (follower bench) | at most 1.7 mV | 1.25 mV | tt | met |
-| startup_time | at most 2.7 us | 2.66 us | ss_hot | met |
-| rewake_time | at most 20 us | 8.25 us | ss_cold | met |
-| rewake_excursion | at most 5 mV | 0.004 mV | ss_hot | met |
-| offset_static (3 sigma, 20 samples) | within 3 mV | 0.40 mV | tt | met |
-| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 3.69 mV | tt | met |
-| offset_follower_p, _n, offset_filter_p, _n | within 1.2 mV | 2.25 mV (filter P) | tt | open (follower P -2.07, N -1.67, filter N -1.63 mV) |
-| clkgen budgets (t_p1, gaps, t_dg, P3 width, chop) | as the plan | all met | all four | met |
-| pm_ota of the core configuration | at least 55 deg | 76.3 deg on the leaves | | open, the bench does not hold core itself |
+| Row | Limit | Worst figure | Corner | Source | State |
+|---|---|---|---|---|---|
+| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.93 mV | ff_hot | extracted core | open (1.85 mV tt, 0.77 mV ss_cold, 0.56 mV ss_hot) |
+| hold_droop_follower (follower bench) | at most 1.7 mV | 1.23 mV | tt | schematic | met |
+| startup_time | at most 2.7 us | 2.61 us | ss_hot | extracted core | met |
+| rewake_time | at most 20 us | 4.20 us | ss_cold | schematic | met |
+| rewake_excursion | at most 5 mV | 0.002 mV | tt | schematic | met |
+| offset_static (3 sigma, 20 samples) | within 3 mV | 0.46 mV | tt | extracted core | met |
+| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 4.38 mV | tt | extracted core | open (mean -0.48 mV, sigma 1.27 mV) |
+| offset_follower_p, _n, offset_filter_p, _n | within 1.2 mV | 2.44 mV (follower N) | tt | schematic | open (follower P 2.12, filter P 1.67, filter N 1.33 mV) |
+| clkgen budgets (t_p1, gaps, t_dg, P3 width, chop) | as the plan | all met | all four | schematic | met |
 
-The chopper took the static part of the held offset from 5.38 to 0.13 mV sigma (offset bench, tt,
-20 samples), and the worst wake excursion over the five mismatch samples from 9.39 to 4.40 mV.
-The hold followers now slew at about 40 V/us rising and 25 V/us falling, which brought settle at
-ff_hot from 0.176 % to 0.039 %, but the first hold at ss_hot is now 0.171 % off, where it was
-0.054 %. The core alone settles to 0.091 % there in the tightest phases of the budget (`core_step`
-bench, schematic, `signoff sim` outside CI), so the
-transfer loop's 25 MHz at ss_hot and the followers' input charge share the error. The droop
-figure is read from the start of each P3 fall to the moment P3 starts to rise, because the gate
-conducts before P3 reaches its threshold and the track has begun by then.
+The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
+`core_step` block bench), so the input pair is now twice as wide at the same current, and the input
+chopper switches are 160 um to keep R_on (C_g + C_j) at 0.229 ns. The drawn core alone settles to
+0.059 % at ss_hot, and the followers add the rest of the 0.134 %. The step now comes at the 21st
+clock, because the chain had not finished starting at ss_hot when the code stepped at the 11th.
+Each hold gate's drawn source and drain strips couple its DAC side to its hold side, which moved
+the held node 2.1 mV in every hold, so an always-off copy of each gate from the other side's DAC
+output makes that coupling common mode. The droop figure ends each hold where P3 leaves VSS,
+because P3's own rising edge couples into the held node before P3B falls and that step belongs to
+the next track.
+
+The filter is precharged through the followers. While hold_cm is high each filter resistor is
+bypassed, the followers hold every filter node at VCM, and the joins open in order on slow ramps
+at the release. The output common mode therefore no longer rises 1.5 V through the filter after
+the release, and the wake run is 12.45 us instead of 14.4 us.
 
 At code 15 the nominal chain is exactly symmetric, so the nominal wake runs show only microvolts,
 and the wake is judged by the mismatch samples. The wake figure also requires the output common
@@ -91,33 +96,46 @@ noise row is an estimate: `.noise` of the followers and filter, plus the sampled
 array, C2 and C3 and the OTA's wide-band noise, scaled by 1/128). The chopper moves the OTA's
 in-band noise to 3.072 MHz, so it is not counted in band.
 
-The crossings outside the locked corners are in doc/crossings.rst (`make crossings`, schematic).
-Every block meets its rows there except the clock generator's two delays with the capacitor corner
-opposite to the transistors (t_p1 28.1 ns and t_dg 35.4 ns at ss, -40 C with bcs capacitors, and
-P3 62.2 ns wide at fs, 125 C with wcs capacitors). A short EN pulse on the whole chain ends in OFF
-with READY low and no P3 pulse.
+The crossings outside the locked corners are in doc/crossings.rst (`make crossings`). They were
+run on the schematic before the core was drawn and were not run again. Every block met its rows
+there except the clock generator's two delays with the capacitor corner opposite to the transistors
+(t_p1 28.1 ns and t_dg 35.4 ns at ss, -40 C with bcs capacitors, and P3 62.2 ns wide at fs, 125 C
+with wcs capacitors). A short EN pulse on the whole chain ends in OFF with READY low and no P3 pulse.
 
-Not run yet: the Python model, the sequencer's self-checking bench and reset test, its OpenROAD
-flow, and the core layout with its extraction. Each is listed in `signoff/pending`.
+Not run yet: the Python model, the sequencer's self-checking bench and reset test, and its OpenROAD
+flow. Each is listed in `signoff/pending`.
 
 ## Simulation cost
 
-| Figure | First cut, trap | This revision, trap |
-|---|---|---|
-| clkgen bench, time points a clock, tt / ss_cold | 964 / 952 | 761 / 763 |
-| whole chain, time points a clock, tt | about 515 | 450 (step), 457 (tone) |
-| whole chain, s of one core a simulated us, eight runs sharing eight cores | about 95 | 89 to 93 |
-| step deck (8.3 us) at each corner | 12 to 13 min (7.5 us) | 12 to 13 min under trap; 11 min and 560 points a clock under gear at ff_hot, run alone |
-| tone (16 us, tt) | | 24 min |
-| wake run | 16 us | 14.4 us, 20 to 21 min each of nine |
-| CI wall time on 8 cores | 57 min | 54 min |
+"Before" is the CI run of the last landing (commit "Step figures under gear at every corner", all
+schematic) and "after" is the CI run above, with the extracted core. Eight runs share eight cores
+in both.
 
-The clock generator now takes each phase from one gate and one driver, but about 325 of its points
-a clock are set by the decks' 0.5 ns step limit and its 31 level shifters are unchanged, so the
-whole chain gained only about a tenth. The WAKE count fell from 64 to 25 clocks, set by the
-`startup` bench (2.66 us at ss_hot) with 50 % margin, and the wake run is 14.4 us because the
-output common mode still rises 1.5 V through the filter in WAKE. CI stays over its 30 minute
-target, and the nine wake runs still set its end. All figures are from the CI run above.
+| Figure | Before | After |
+|---|---|---|
+| clkgen bench, time points a clock, tt / ss_cold | 761 / 763 | 738 / 741 |
+| whole chain, time points a clock, tt | 450 (step, trap), 457 (tone) | 562 (step, gear), 449 (tone, trap), 432 (wake) |
+| whole chain, s of one core a simulated us, tt | 89 to 93 | 95 (tone), 89 (wake), 119 (step, gear) |
+| whole chain, s of one core a simulated us, ss_cold | 89 to 93 | 87 (wake), 123 (step, gear) |
+| step run, each corner | 12 to 13 min (8.3 us) | 19 to 20 min (9.93 us) |
+| tone run (16 us, tt) | 24 min | 25 min |
+| wake run, each of nine | 20 to 21 min (14.4 us) | 17 to 19 min (12.45 us) |
+| glitch and glitch_aligned runs (3 us, tt) | | 4.7 min each |
+| loops, four corners | | 2.5 to 4.4 min each |
+| CI wall time on 8 cores | 54 min (46 min in the landing record) | 57 min, ended SIGNOFF FAIL (below) |
+
+The extracted core holds about 540 devices against 83 in its schematic, because Magic writes
+one device for each finger and the folding sinks keep 2.5 um fingers, and its 4.1 pF of wiring adds
+535 capacitors. The precharged filter cut the wake run by 2 us, but the chain still
+costs about 90 s of one core a microsecond, against a target of 50, and CI stays over its 30 minute
+target. `ci_time` in `signoff/pending` keeps it open.
+
+The CI run above ended SIGNOFF FAIL on one item: the patch of the planted fault gate_on_p2 no
+longer applied, because core's instance line in recsdac.sp had gained the break pins. Every other
+check passed or was open in `signoff/pending` (signoff/core.toml ended SIGNOFF PASS). The patch now
+carries the new line. `signoff run signoff/recsdac.toml --only faults` was started on it after CI:
+the patch applied and the faulty chain read 554 mV on glitch_deglitched (at most 10 mV), but the
+run was stopped during its clean reference runs, before its verdict.
 
 ![Differential output for a 0 dBFS 20 kHz tone](doc/tone.png)
 ![Held output at code 24 with and without the deglitching delay](doc/glitch.png)
@@ -127,18 +145,49 @@ of the CI run above. Without the delay the hold gates follow the return-to-zero 
 value drops by several hundred millivolts in every clock (563 mV); with P3 delayed the excursion is
 3.2 mV.
 
+## Core layout
+
+Core holds the OTA, the CMFB, both choppers and the two hold gates. layout/core.py, a short
+klayout.db script, places IHP's PCells one at a time in rows and wires each terminal through a
+metal3 strap to a metal4 track in the channel above its row. Nets that span rows get a metal5 trunk
+each. `make layout` writes build/gds/core.gds in about a second. The left half of every row is
+mirrored onto the right with the p and n nets swapped, and each differential net's trunk sits at
+the mirror place of its partner's.
+
+- The input pair is four units a side in two rows, ABBA over BAAB, with shorted dummies at both
+  ends, in its own n-well on the tail.
+- The four CMFB capacitors stand beside the pair, sense and refresh alternating and the sides crossed.
+- The hold gates, their dummies and their always-off crossed copies sit at mirrored places.
+- The folding sinks keep the 2.5 um fingers of their reference in a row of their own. Other
+  devices have fingers of 40 to 75 um, because Magic writes one device for each finger.
+- The CMFB sense net and the hold nets have empty tracks and trunk slots beside them.
+- The OTA's inputs and control gates have their own pins (gatep, gaten, cmc), apart from the
+  chopper's and the CMFB's (inp, inn, cmsense). The parent joins each pair, so that the loops bench
+  can break the reset, transfer and common-mode loops there.
+
+The core measures 263.8 by 444.1 um (117,154 um2). `signoff run signoff/core.toml` checks it with
+the kit's KLayout DRC deck on one thread, matches it with Magic and netgen, extracts its
+capacitance and runs the loops bench on the extraction at the four corners. A planted fault,
+tests/faults/core_cross_coupling.patch, wires one unit of the pair to the other side's gate and is
+caught by LVS. signoff/recsdac.toml takes the same layout, so every bench that holds core runs its
+extraction. Nets that leave core keep their estimated wire loads in scdac.sp and th.sp.
+
+![Core layout, drawn from build/gds/core.gds by layout/picture.py](doc/core.png)
+
 ## Use
 
-We need ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under `PDK_ROOT` and the
+We need ngspice 45, Icarus Verilog, Yosys, Magic, netgen, KLayout's Python module (pip `klayout`),
+the IHP SG13G2 kit under `PDK_ROOT` and the
 project's sign-off tool `signoff`, which runs every bench at the locked corners and judges each
 figure against the specification. Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the streams and the sequencer, and runs the tone bench at the typical corner; about 17 to 25 minutes, with no output until the run ends |
-| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; about 55 minutes on 8 cores |
+| `make` | installs the Python packages, builds the streams and the sequencer, and runs the tone bench at the typical corner; about 25 minutes, with no output until the run ends |
+| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; about 57 minutes on 8 cores |
 | `make plots` | installs matplotlib and remakes every committed PNG from a signoff run's waves (`RUN=build/signoff/recsdac`) |
+| `make layout` | draws core into build/gds/core.gds; `make doc/core.png` remakes its picture |
 | `make crossings` | the block benches at the crossings outside the locked corners and a short EN pulse, recorded in doc/crossings.rst; not part of CI |
 
 `.ci/run` prints `signoff/pending` and then runs `make check`.
@@ -149,6 +198,7 @@ signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `recsdac.sp` the analog top |
 | `rtl/` | the wake-up sequencer and its build |
+| `layout/` | the core's layout script and the script that draws its picture |
 | `benches/` | ngspice decks of the specification's rows, and the measurements they call |
 | `model/` | the modulator that writes the bench streams |
 | `signoff/` | the configurations (recsdac, and core of kind analog), the locked limits and the open items |
