@@ -87,7 +87,8 @@ Op-amp, track-and-hold and filter
   share of gm grows. The rows stay in signoff/pending.
 - **Filter precharge, attempts 2 to 4.** Switches of 250 Ohm from VCM on the middle and input
   nodes, closed while hold_cm and bias_en are high, gave 6.1 to 30.1 mV of excursion over five
-  samples of a rewake block bench at tt, because the op-amps wake with their inputs at VCM and slew
+  samples at tt of a rewake block deck (followers, filter and bias on their schematics; a
+  development deck, not committed), because the op-amps wake with their inputs at VCM and slew
   their outputs from VSS to 1.5 V at different moments, and C1 kicks the held nodes. A 100 Ohm output
   join beside them still gave 7.0 to 12.9 mV. The joins alone with a hard 100 Ohm output join gave
   1.6 to 13.1 mV, because the join's current (the op-amps' offset difference over 100 Ohm) steps
@@ -98,8 +99,9 @@ Op-amp, track-and-hold and filter
   and each op-amp only follows its own input. The output join opens first on a 1 MOhm, 1 pF ramp
   and the inner joins and bypasses about three times later. Small devices close the gates at once
   when hold_cm rises, because a slow close left the common mode at 1.435 V after a short OFF at
-  ss_cold. The rewake block bench reads 1.18 to 3.40 mV over five samples at tt, against 1.40 to
-  5.71 mV with the joins alone, and the whole-chain wake at tt 1.49 to 3.12 mV (schematic).
+  ss_cold. The same deck reads 1.18 to 3.40 mV over five samples at tt, against 1.40 to 5.71 mV
+  with the joins alone, and a ``signoff sim`` of the whole-chain wake at tt read 1.49 to 3.12 mV
+  (schematic core, before the core was drawn).
 - **Filter precharge made the wake-up worse.** Switches from VCM on every capacitor node of both
   sections and both outputs, closed while hold_cm and bias_en are high, gave 12.8 to 22.6 mV of
   excursion in five mismatch samples of the ``rewake`` bench at tt, against 1.4 to 5.7 mV with the
