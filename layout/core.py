@@ -181,6 +181,8 @@ def n(source, gate, drain, w, l, ng):
 # drawn mirrored. Fingers are 40 to 75 um wide, because Magic writes one device for each finger
 # and every device costs the chain's simulations time. The folding sinks keep the 2.5 um fingers of
 # their reference, because wide fingers there moved the output common mode 97 mV at ss_cold.
+# Each hold gate copy turns its hold side toward the dummy, as the gate does, so that no strap of
+# the other side's DAC output stands beside a hold strap.
 
 def switches_pmos(a):
     b = "n" if a == "p" else "p"
@@ -192,7 +194,7 @@ def switches_pmos(a):
         p(f"vdac{b}", "ch", f"out{a}", 180, 0.4, 4),       # output chopper, crossed
         p(f"hold{a}", "p3b", f"vdac{a}", 80, 0.4, 2),      # hold gate
         p(f"hold{a}", "p3", f"hold{a}", 40, 0.4, 1),       # hold gate dummy
-        p(f"hold{a}", "vdda", f"vdac{b}", 80, 0.4, 2),     # hold gate copy, always off, crossed
+        p(f"vdac{b}", "vdda", f"hold{a}", 80, 0.4, 2),     # hold gate copy, always off, crossed, hold side to the dummy
         p(f"vdac{a}", "p1b", f"top{a}", 2, 0.4, 1),        # CMFB, across the sense capacitor
         p("vcm", "p2b", f"top{a}", 2, 0.4, 1),             # CMFB, refresh from VCM
     ]
@@ -208,7 +210,7 @@ def switches_nmos(a):
         n(f"vdac{b}", "chb", f"out{a}", 180, 0.45, 4),
         n(f"hold{a}", "p3", f"vdac{a}", 40, 0.45, 1),
         n(f"hold{a}", "p3b", f"hold{a}", 20, 0.45, 1),
-        n(f"hold{a}", "vss", f"vdac{b}", 40, 0.45, 1),
+        n(f"vdac{b}", "vss", f"hold{a}", 40, 0.45, 1),
         n(f"vdac{a}", "p1", f"top{a}", 2, 0.45, 1),
         n("cmsense", "p1", f"bot{a}", 1, 0.45, 1),
         n("vcm", "p2", f"top{a}", 2, 0.45, 1),
