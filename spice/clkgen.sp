@@ -30,7 +30,19 @@ xmpb up b vdda vdda sg13_hv_pmos w=3u l=0.4u
 xmpc y c up vdda sg13_hv_pmos w=1.5u l=0.8u ; slowed, sets the P3 to P2 gap
 .ends clkgen_aoi21
 
-.subckt clkgen clk clk_en bias_en hold_cm vdda vddd vss d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 ib_dly1 ib_dly2
+* y falls once the ramp passes VCM, so the delays hold still over VDDA and the inverter trip points.
+.subckt clkgen_cmp ramp vcm bias y vdda vss benb
+xmtail tail bias vdda vdda sg13_hv_pmos w=8u l=4u ; 10 uA, matches the reference diode
+xmramp da ramp tail vdda sg13_hv_pmos w=4u l=1u ; near weak inversion, steers within about 0.1 V
+xmvcm out vcm tail vdda sg13_hv_pmos w=4u l=1u ; near weak inversion, steers within about 0.1 V
+xmdiode da da vss vss sg13_hv_nmos w=2u l=2u ; long for mirror accuracy
+xmmirror out da vss vss sg13_hv_nmos w=2u l=2u ; long for mirror accuracy
+xmpark out benb vss vss sg13_hv_nmos w=0.4u l=0.45u ; holds the stage off in power-down
+xmdown y out vss vss sg13_hv_nmos w=1u l=0.45u ; overpowers the pull-up once out nears a threshold
+xmup y vss vdda vdda sg13_hv_pmos w=0.4u l=8u ; weak, refills y after the ramp reset
+.ends clkgen_cmp
+
+.subckt clkgen clk clk_en bias_en hold_cm vdda vddd vss d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 ib_dly1 ib_dly2 vcm
 + p1 p1b p1d p1db p2 p2b p2d p2db p3 p3b ben benb hcm hcmb
 + dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dh9 dh10 dh11 dh12 dh13 dh14 dh15 dh16 dh17 dh18 dh19 dh20 dh21 dh22 dh23 dh24 dh25 dh26 dh27 dh28 dh29
 + dhb0 dhb1 dhb2 dhb3 dhb4 dhb5 dhb6 dhb7 dhb8 dhb9 dhb10 dhb11 dhb12 dhb13 dhb14 dhb15 dhb16 dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
@@ -86,6 +98,8 @@ xlsd29 d29 clk_en dh29 dhb29 vdda vddd vss level_shifter
 
 * P1 DELAY
 * The ramp charges only while P2 is low, so the P3 and P2 fall times do not shorten P1.
+* Both ramp capacitors are PMOS gates held in inversion against VDDA rather than MIM, because
+* the gate oxide moves by 4 % over the corners and the MIM by 10 %.
 xmref1 ib_dly1 ib_dly1 vdda vdda sg13_hv_pmos w=8u l=4u ; long for mirror accuracy at 10 uA
 xmoff1 ib_dly1 ben vdda vdda sg13_hv_pmos w=0.4u l=0.4u ; only parks the mirror gate at VDDA in power-down
 xmsw1 src1 p2 vdda vdda sg13_hv_pmos w=2u l=0.4u ; 10 uA at a few mV
@@ -95,9 +109,9 @@ xmsrc1 ramp1 ib_dly1 src1 vdda sg13_hv_pmos w=8u l=4u ; matches the reference di
 xckn ck ckn vdda vss clkgen_inv wn=0.6u wp=1.5u ; one gate load
 xmrst1 ramp1 ckn vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp within the low half of CLK
 xmpark1 ramp1 cenb vss vss sg13_hv_nmos w=0.6u l=0.45u ; holds the ramp empty while the clock is gated
-xcr1 ramp1 vss cap_cmim w=9.2u l=9.2u ; 127 fF, with ~25 fF of gates and junctions 10 uA reaches the trip point in ~30 ns
+xcr1 vdda ramp1 vdda vdda sg13_hv_pmos w=7.4u l=4u ; 130 fF, with ~45 fF of gates and junctions 10 uA reaches VCM in ~26 ns
 xcwr1 ramp1 vss cparasitic c=5f
-xtrip1 ramp1 t1b vdda vss clkgen_inv wn=0.8u wp=2u ; trips near VDDA/2
+xtrip1 ramp1 vcm ib_dly1 t1b vdda vss benb clkgen_cmp
 xab ck t1b ab vdda vss clkgen_nand2 ; low from CLK rising until the trip
 
 * P3 DELAY
@@ -106,9 +120,9 @@ xmoff2 ib_dly2 ben vdda vdda sg13_hv_pmos w=0.4u l=0.4u ; only parks the mirror 
 * The current runs into the reset switch while P2 is low.
 xmsrc2 ramp2 ib_dly2 vdda vdda sg13_hv_pmos w=8u l=4u ; matches the reference diode
 xmrst2 ramp2 p2b vss vss sg13_hv_nmos w=1u l=0.45u ; empties the ramp and holds it within ~50 mV of VSS against 10 uA
-xcr2 ramp2 vss cap_cmim w=12.93u l=12.93u ; 251 fF, with ~20 fF of gates and junctions 10 uA reaches the trip point in ~42 ns
+xcr2 vdda ramp2 vdda vdda sg13_hv_pmos w=14.7u l=4u ; 260 fF, with ~15 fF of gates and junctions 10 uA reaches VCM in ~41 ns
 xcwr2 ramp2 vss cparasitic c=5f
-xtrip2 ramp2 t2b vdda vss clkgen_inv wn=0.6u wp=1.5u ; trips near VDDA/2
+xtrip2 ramp2 vcm ib_dly2 t2b vdda vss benb clkgen_cmp
 xt2 t2b trip2 vdda vss clkgen_inv wn=1u wp=2.5u ; one gate load
 
 * PHASE LOGIC
