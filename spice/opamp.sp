@@ -1,4 +1,4 @@
-.subckt opamp inp inn out ib en enb vdda vss tails=1 fold=1 miller=1 nulling=3
+.subckt opamp inp inn out ib en enb vdda vss tails=1 fold=1 miller=1 nulling=3 pairs=1
 
 * BIAS FROM THE IB SINK
 xmb0 ib ib vdda vdda sg13_hv_pmos w=20u l=4u ; 10 uA reference diode, 0.3 V overdrive for headroom
@@ -19,11 +19,11 @@ xmb12 nstack nstack vss vss sg13_hv_nmos w=1u l=0.5u ; replica of the output NMO
 
 * INPUT PAIRS
 xm0 ptail ib vdda vdda sg13_hv_pmos w={40u*tails} l=4u ; two units a step of tails, 20 uA each
-xm1 nfold1 inn ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
-xm2 nfold2 inp ptail ptail sg13_hv_pmos w=100u l=4u ; 400 um2 for 0.35 mV offset sigma
+xm1 nfold1 inn ptail ptail sg13_hv_pmos w={100u*pairs} l=4u ; 400 um2 times pairs, for the offset budget
+xm2 nfold2 inp ptail ptail sg13_hv_pmos w={100u*pairs} l=4u ; matches xm1
 xm3 ntail nbias vss vss sg13_hv_nmos w={24u*tails} l=12u ; two units a step of tails, 20 uA each
-xm4 pfold1 inn ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
-xm5 pfold2 inp ntail vss sg13_hv_nmos w=50u l=8u ; 400 um2 for 0.35 mV offset sigma
+xm4 pfold1 inn ntail vss sg13_hv_nmos w={50u*pairs} l=8u ; 400 um2 times pairs, for the offset budget
+xm5 pfold2 inp ntail vss sg13_hv_nmos w={50u*pairs} l=8u ; matches xm4
 
 * SUMMING CIRCUIT
 * With fold=2 the NMOS sources carry twice the PMOS tail, so neither branch cuts off while both
