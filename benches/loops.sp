@@ -183,7 +183,7 @@ xo_fr1 o_fout o_fmid 0 rhigh w=4u l=57.5u
 xo_fr2 o_fmid o_fin 0 rhigh w=4u l=57.5u
 xo_fc1 o_fmid o_fsk cap_cmim w=115.4u l=115.4u
 xo_fc2 o_fin 0 cap_cmim w=115.4u l=115.4u
-xo_f2 o_fin o_fsk o_fsk o_ib2 o_vdda 0 o_vdda 0 opamp pairs=3
+xo_f2 o_fin o_fsk o_fsk o_ib2 o_vdda 0 o_vdda 0 opamp pairs=3 miller=1.3
 ro_fl o_fsk 0 20k
 co_fl o_fsk 0 5p
 
@@ -193,7 +193,7 @@ xo_sr1 o_sfol o_smid 0 rhigh w=4u l=57.5u
 xo_sr2 o_smid o_sin 0 rhigh w=4u l=57.5u
 xo_sc1 o_smid o_sout cap_cmim w=115.4u l=115.4u
 xo_sc2 o_sin 0 cap_cmim w=115.4u l=115.4u
-xo_s2 o_sin o_sneg o_sout o_ib4 o_vdda 0 o_vdda 0 opamp pairs=3
+xo_s2 o_sin o_sneg o_sout o_ib4 o_vdda 0 o_vdda 0 opamp pairs=3 miller=1.3
 lo_s o_sout o_sneg 1g
 co_s o_sneg o_ac 1
 ro_sl o_sout 0 20k

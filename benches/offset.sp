@@ -63,8 +63,8 @@ xfn vcm fn fn bfn vdda vss vdda vss opamp tails=3 fold=2 miller=0.75
 * FILTER OP-AMPS WITH THE OUTPUT LOAD
 isp bsp vss 10u
 isn bsn vss 10u
-xsp vcm sp sp bsp vdda vss vdda vss opamp pairs=3
-xsn vcm sn sn bsn vdda vss vdda vss opamp pairs=3
+xsp vcm sp sp bsp vdda vss vdda vss opamp pairs=3 miller=1.3
+xsn vcm sn sn bsn vdda vss vdda vss opamp pairs=3 miller=1.3
 rsp sp vss 20k
 rsn sn vss 20k
 
