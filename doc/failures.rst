@@ -85,6 +85,27 @@ Op-amp, track-and-hold and filter
   v2 with the PMOS fold sources back at 4 um gave 45.8 and 39.2 deg. The higher unity gain of the
   wider pairs leaves too little phase, so the open fix must keep the unity gain while the pairs'
   share of gm grows. The rows stay in signoff/pending.
+- **Chain offset over its line on the drawn core** (offset bench, tt, 20 samples, extracted core:
+  -4.38 mV at 3 sigma against 3.8 mV, mean -0.46 mV, sigma 1.13 to 1.27 mV). A copy of the bench
+  without mismatch reads -0.024 mV for the chain, so nothing is systematic: the mean comes from
+  follower N's 20 draws, which average +0.39 mV while follower P's average -0.05 mV. The filter
+  op-amps carried the largest offsets and have the most margin, so they were sized first. Their
+  pairs at twice the width with summing-circuit sinks of four times the area read 3.77 mV for the
+  chain, but the sinks' gate capacitance on the bias node made the filter op-amps start later,
+  and five mismatch samples of the rewake bench read 1.01 to 9.11 mV of excursion (1.09 to 3.21 mV
+  before). Pairs of four times the width read 3.76 mV with pm_filter at 55.5 deg at ff_hot. The
+  filter op-amps now have pairs three times as wide (``pairs=3``): filter_p and filter_n read 1.09
+  and 0.89 mV at 3 sigma, the chain 3.85 mV, pm_filter 60.2 deg at worst (ff_hot), noise 16.8 uV
+  at worst (ss_hot), and five rewake samples 0.89 to 3.01 mV. Their input capacitance adds about
+  0.8 pF to the section's 20 pF, which lowers its -3 dB corner by 4.5 % and its gain at 20 kHz by
+  0.003 dB. The crossings then found pm_filter at 50.7 deg at fs, -40 C with bcs passives, so the
+  filter op-amps also take 1.3 times the Miller capacitance, which gives 60.8 deg there, 67.0 deg
+  at ff_hot and 70.5 deg at tt (loops bench, schematic core) with the unity gain back near its old
+  value, and five rewake samples at tt read 1.01 to 2.83 mV. For the followers, 1.25 times the source width or the pair width took
+  hold_droop_follower to 2.06 and 2.34 mV at tt, and sinks of twice the area would bring the chain
+  to 3.68 mV but slow the rewake from 3.56 to 5.1 us and the rising slew from 42 to 39 V/us, with
+  the start-up already at 2.61 us against 2.7 us. None of those was kept. The chain row stays in
+  signoff/pending with 3.85 mV.
 - **Filter precharge, attempts 2 to 4.** Switches of 250 Ohm from VCM on the middle and input
   nodes, closed while hold_cm and bias_en are high, gave 6.1 to 30.1 mV of excursion over five
   samples at tt of a rewake block deck (followers, filter and bias on their schematics; a
@@ -143,6 +164,18 @@ Bias, level shifters, clock generator and sequencer
   and grow when hot. The slow stages were shortened and the nominal delays lowered.
 - **t_dg 9 ns short** after the ramp's series switch was removed, since its turn-on had been part of
   the delay. The P3 ramp capacitor was retuned to 254 fF.
+- **Delays outside their windows with the capacitor corner opposite to the transistors**
+  (doc/crossings.rst of the previous revision: t_p1 28.1 ns and t_dg 35.4 ns at ss, -40 C with bcs
+  capacitors, P3 62.2 ns wide at fs, 125 C with wcs). Each delay was a MIM ramp charged by a fixed
+  10 uA to an inverter that trips near VDDA/2, so it followed VDDA, the inverter's process and the
+  MIM's 10 %, and t_p1 spanned 28.1 to 38.6 ns over the corners and crossings against a 10 ns
+  window. A comparator against the VCM pin in place of the inverter, with the MIM kept, still left
+  t_dg at 39.8 ns there, and with a larger P3 ramp P3 fell to 61.7 ns at ss_hot, because the MIM's
+  spread remained and the comparator's own 3.5 to 4.3 ns adds at the slow hot corner. The ramps
+  are now PMOS gates held in inversion against VDDA, whose oxide moves about 4 %, each tripping a
+  small comparator against VCM. Over the four corners and six crossings t_p1 spans 32.3 to 35.2 ns,
+  t_dg 44.0 to 46.6 ns, and P3 is at least 69.6 ns wide (clkgen bench, schematic). This departs from
+  the plan, whose delays are MIM capacitors.
 - **Repeated port name in the synthesised sequencer.** Yosys merged the bias_req and clk_en flops.
   Kit buffer cells now drive every output, as the macro needs anyway.
 
@@ -166,6 +199,24 @@ Bias, level shifters, clock generator and sequencer
   left a gain margin of -3 dB at ss_cold. None was kept. Near either end of the held range at 3.0 V
   only one input pair works, and the follower's unity gain falls from 13 to 7 or 8 MHz.
 
+- **Constant-gm followers fast enough but late to start.** Near either end of the held range one
+  input pair loses its tail, and the follower's unity gain at ss_hot falls from 11.4 MHz at 1.5 V
+  to 6.9 and 6.8 MHz at 0.69 and 2.36 V (a development sweep of the follower loop). A development
+  copy of the op-amp switched the idle pair's tail current at a reference level into the other
+  pair's tail, 1.5 times at the low end and once at the high end, with the references held by
+  0.94 pF capacitors. Steering of two or three times both ways either left the low end slow or
+  latched with both switches on at mid-range, because the two paths form a loop through the tails,
+  and 1.5 times at the high end overran a fold sink in a rising slew (135 mV of overshoot in the
+  follower bench). The kept development version gave 8.1, 10.9 and 8.3 MHz at ss_hot, the same
+  pm_follower (61.1 deg at ff_hot), and in the step deck on the extracted core settle 0.078 % at
+  ss_hot, 0.071 % at ff_hot and 0.043 % at tt, with hold_droop_mv 0.34, 1.02 and 0.46 mV and
+  15.38 mW at tt. The startup bench then read 2.709 us at ss_hot against 2.7 us, and the offset,
+  noise and wake benches were not run on it, so it was not taken into the op-amp. With 0.3 pF reference
+  capacitors the startup bench read 2.720 us at ss_hot, so the references' charging is not what
+  delays it, and power-down read 1.25 uA at ff_hot (``signoff sim`` of a development copy on the
+  filter op-amps' new pairs). The step runs shared the working tree while the clock generator's
+  delays were being reworked, so their clock generator was one of its development versions.
+  The settle row stays in signoff/pending.
 - **Planted fault no longer applied.** The CI run of the drawn core ended SIGNOFF FAIL because the
   patch of gate_on_p2 still carried core's instance line without the break pins. The patch now
   carries the new line.
@@ -212,6 +263,20 @@ Core layout
   gate from the other side's DAC output makes the gate's coupling common mode, and the hold nets
   now have empty trunk slots beside them. The same bench reads 0.59 mV at ss_hot, 0.64 mV at tt and
   0.71 mV at ff_hot.
+- **Held node still moved 0.65 mV in each hold after the crossed copies** (a development copy of
+  ``core_step`` at tt, extracted, full-scale codes; 0.72 mV at ff_hot). The extraction still
+  coupled each held node about 2.0 fF more to the other side's DAC output (holdp 9.97 fF to vdacn
+  against 7.96 fF to vdacp), so the held node followed the DAC output while it settled in P2. In
+  the same deck, 2 fF added from each held node to its own DAC output took the movement to 0.38 mV
+  (0.42 mV at ff_hot), and 1.5, 2.5, 3.5 and 5 fF gave 0.45, 0.50, 0.70 and 1.01 mV. A smallest MIM
+  of 1.15 by 1.15 um (2.2 fF) was drawn for it and not kept, because its leads added another
+  1.3 fF of wiring on the same side. The copies now turn their hold side toward the dummy, as
+  the gate does, which leaves 1.0 fF of imbalance and 0.35 mV of movement at tt, at no cost. Four
+  other orders of the gate, the dummy and the copy gave 2.0, 3.0 and 2.7 fF of imbalance, or 0.1 fF
+  with twice the coupling to the CMFB top plate and 0.40 mV of movement, and wider spacing of the
+  hold trunks gave 1.2 fF. The whole-chain step deck then read hold_droop_mv 1.63 mV at tt and
+  1.699 mV at ff_hot, against 1.85 and 1.93 mV (``signoff sim`` of the step deck at HEAD with the
+  new layout, extracted core).
 - **Input chopper too slow for the wider pair.** With 4.59 pF on each OTA gate the 90 um switches
   gave R_on (C_g + C_j) of 0.397 ns at ss_hot against 0.24 ns. They are 160 um now (0.229 ns), and
   the chop phase carries at most 1.77 pF, inside the 2 pF that the clkgen bench loads it with.
@@ -294,26 +359,21 @@ Whole chain and benches
 Open
 ----
 
-Figures here are from ``signoff sim`` runs of the step and offset decks on the extracted core
-(commit "Core sinks at their reference's finger, crossed hold-gate copies, wider input chopper,
-filter precharged through the followers, later step and shorter wake run"). The CI run's own
-figures are in the README.
+Figures here are from ``signoff sim`` runs of the step and offset decks on the extracted core,
+before the CI run that the README names. The CI run's own figures are in the README.
 
-- **First hold after the full-scale step 0.134 % off at ss_hot** (0.019 % tt, 0.018 % ss_cold,
-  0.037 % ff_hot). The drawn core alone settles to 0.059 % there (``core_step``), so the followers
-  add the rest. Near either end of the held range at 3.0 V only one of their input pairs works and
-  their unity gain falls to 7 or 8 MHz. The follower's bias start-up and then its tail current are
-  the next things to change. The row stays in signoff/pending.
-- **Droop after the 4-code step over 1.7 mV at tt and ff_hot** (1.85 and 1.93 mV; 0.56 mV ss_hot,
-  0.77 mV ss_cold). The drawn core alone moves the held node 0.64 to 0.71 mV, so the followers and
-  the filter add about 1.2 mV at those corners. The row stays in signoff/pending.
-- **Chain offset over its line on the drawn core** (-4.38 mV at 3 sigma, 20 samples at tt, against
-  3.69 mV on the schematic before). The samples have a mean of -0.48 mV, which points to an
-  asymmetry of the drawn core that is not found yet. Not attempted yet.
-- **Op-amp input offsets over their 0.4 mV sigma lines** (above).
-- **Clock generator at the capacitor corner opposite to the transistors** (doc/crossings.rst).
-  Each delay is a MIM ramp charged by a fixed 10 uA to an inverter's trip point, so the MIM corner
-  moves it by 10 % against a window of 10 ns (t_p1) and 15 ns (t_dg).
+- **First hold after the full-scale step 0.127 % off at ss_hot** with the new clock generator
+  (0.134 % before it). The drawn core alone settles to 0.059 % there (``core_step``), so the
+  followers add the rest. Near either end of the held range at 3.0 V only one of their input pairs
+  works and their unity gain falls to 7 MHz. A constant-gm input stage closed the row but started
+  too late (above). The row stays in signoff/pending.
+- **Droop after the 4-code step over 1.7 mV at tt** (1.756 mV, and 1.695 mV at ff_hot, with the new
+  clock generator and the filter op-amps' wider pairs; 1.63 and 1.699 mV with the swapped gate
+  copies alone). The core alone moves the held node 0.35 mV, and the followers, still settling
+  when P3 falls, add about 1.3 mV in the first 35 ns of the hold. The constant-gm followers above
+  read 0.46 and 1.02 mV. The row stays in signoff/pending.
+- **Chain offset over its line** (3.85 mV at 3 sigma against 3.8 mV, above).
+- **Follower input offsets over their 0.4 mV sigma lines** (above); the filter op-amps now meet theirs.
 - **Common-mode control 35 mV off at ff_hot.** With the sinks at their reference's finger, cmc sits
   4 mV from vbn at ss_cold and 35 mV at ff_hot (``core_step``, extracted), so the PMOS mirrors' wide
   fingers still count there.

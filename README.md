@@ -25,6 +25,11 @@ Oversampling Audio DAC" (Park et al.), whose deglitching period it adopts. In po
 sequencer's state machine sits behind a thick-oxide header and only its EN synchroniser, a power
 latch and the output clamps stay on VDDD.
 
+One choice departs from the plan. The clock generator's two delays ramp PMOS gates held in
+inversion, not MIM capacitors, and each trips a small comparator against VCM rather than an
+inverter. The MIM's 10 % over its corners, VDDA and the inverter's trip point had spread t_p1 over
+28.1 to 38.6 ns against its 10 ns window (doc/failures.rst).
+
 ## Results
 
 Core is drawn, and every figure of a bench that holds it comes from its capacitance extraction.
@@ -96,11 +101,9 @@ noise row is an estimate: `.noise` of the followers and filter, plus the sampled
 array, C2 and C3 and the OTA's wide-band noise, scaled by 1/128). The chopper moves the OTA's
 in-band noise to 3.072 MHz, so it is not counted in band.
 
-The crossings outside the locked corners are in doc/crossings.rst (`make crossings`). They were
-run on the schematic before the core was drawn and were not run again. Every block met its rows
-there except the clock generator's two delays with the capacitor corner opposite to the transistors
-(t_p1 28.1 ns and t_dg 35.4 ns at ss, -40 C with bcs capacitors, and P3 62.2 ns wide at fs, 125 C
-with wcs capacitors). A short EN pulse on the whole chain ends in OFF with READY low and no P3 pulse.
+The crossings outside the locked corners are in doc/crossings.rst (`make crossings`), run on the
+schematics after the clock generator's new delays and the filter op-amps' wider pairs went in.
+Every block meets its rows there. A short EN pulse on the whole chain ends in OFF with READY low and no P3 pulse.
 
 Not run yet: the Python model, the sequencer's self-checking bench and reset test, and its OpenROAD
 flow. Each is listed in `signoff/pending`.
