@@ -34,29 +34,31 @@ inverter. The MIM's 10 % over its corners, VDDA and the inverter's trip point ha
 
 Core is drawn, and every figure of a bench that holds it comes from its capacitance extraction.
 The other blocks are simulated on their schematics. All figures come from one `.ci/run` on a clean
-clone of commit "Chain offset on the drawn core listed as open" (the CI run below), in ngspice 45 at
-the corners that the locked limits name (tt, ss_cold, ss_hot, ff_hot), and the worst corner is
-given. Rows marked open are in `signoff/pending` with their reason. signoff's table calls every row "on the schematic", because the op-amps, bias, DAC units and level shifters are not drawn yet.
+clone of commit "Crossings rerun with the new delays and filter op-amps, pending and failures
+brought up to date" (the CI run below), in ngspice 45 at the corners that the locked limits name
+(tt, ss_cold, ss_hot, ff_hot), and the worst corner is given. Rows marked open are in
+`signoff/pending` with their reason. signoff's table calls every row "on the schematic", because the
+op-amps, bias, DAC units and level shifters are not drawn yet.
 
 | Row | Limit | Worst figure | Corner | Source | State |
 |---|---|---|---|---|---|
-| tone_amplitude | 2.75 to 2.90 Vpp | 2.806 Vpp | tt | extracted core | met |
-| tone_fit | at most -40 dB | -50.9 dB | tt | extracted core | met |
-| fullscale_step | 1.62 to 1.72 V | 1.654 V | ss_cold | extracted core | met |
-| glitch_deglitched | at most 10 mV | 2.10 mV | tt | extracted core | met |
+| tone_amplitude | 2.75 to 2.90 Vpp | 2.805 Vpp | tt | extracted core | met |
+| tone_fit | at most -40 dB | -51.0 dB | tt | extracted core | met |
+| fullscale_step | 1.62 to 1.72 V | 1.648 V | ss_cold | extracted core | met |
+| glitch_deglitched | at most 10 mV | 2.51 mV | tt | extracted core | met |
 | glitch_aligned | at least 100 mV | 554 mV | tt | extracted core | met |
-| settle | at most 0.1 % | 0.134 % | ss_hot | extracted core | open (0.019 % tt, 0.018 % ss_cold, 0.037 % ff_hot) |
-| noise (estimate) | at most 30 uVrms | 18.4 uVrms | ss_hot | extracted core | met |
-| noise_stretch (estimate) | at most 20 uVrms | 18.4 uVrms | ss_hot | extracted core | met |
+| settle | at most 0.1 % | 0.127 % | ss_hot | extracted core | open (0.011 % tt, 0.032 % ss_cold, 0.004 % ff_hot) |
+| noise (estimate) | at most 30 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
+| noise_stretch (estimate) | at most 20 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
 | pm_ota | at least 55 deg | 71.1 deg | ss_cold | extracted core | met |
-| pm_ota_cm | at least 55 deg | 88.8 deg | tt | extracted core | met |
+| pm_ota_cm | at least 55 deg | 88.6 deg | tt | extracted core | met |
 | pm_follower | at least 55 deg | 60.8 deg | ff_hot | schematic | met |
-| pm_filter | at least 55 deg | 71.2 deg | ff_hot | schematic | met |
-| wake_time | at most 20 us | 6.64 us | ss_cold | extracted core | met |
-| wake_excursion | at most 5 mV | 0.049 mV | ff_hot | extracted core | met |
-| wake_excursion_mismatch | at most 5 mV | 2.48 mV | tt | extracted core | met (0.86 to 2.48 mV over 5 samples) |
+| pm_filter | at least 55 deg | 67.0 deg | ff_hot | schematic | met |
+| wake_time | at most 20 us | 6.63 us | ss_cold | extracted core | met |
+| wake_excursion | at most 5 mV | 0.046 mV | ff_hot | extracted core | met |
+| wake_excursion_mismatch | at most 5 mV | 2.24 mV | tt | extracted core | met (0.53 to 2.24 mV over 5 samples) |
 | pd_current | at most 2 uA | 1.17 uA | ff_hot | extracted core | met |
-| active_power | at most 16 mW | 15.07 mW | tt | extracted core | met |
+| active_power | at most 16 mW | 15.06 mW | tt | extracted core | met |
 | model_sndr, model_noise | | | | | not built |
 | sequencer_bench, sequencer_reset, flow rows | | | | | not built |
 
@@ -67,26 +69,35 @@ The project's own rows:
 
 | Row | Limit | Worst figure | Corner | Source | State |
 |---|---|---|---|---|---|
-| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.93 mV | ff_hot | extracted core | open (1.85 mV tt, 0.77 mV ss_cold, 0.56 mV ss_hot) |
+| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.76 mV | tt | extracted core | open (1.69 mV ff_hot, 0.62 mV ss_cold, 0.29 mV ss_hot) |
 | hold_droop_follower (follower bench) | at most 1.7 mV | 1.23 mV | tt | schematic | met |
-| startup_time | at most 2.7 us | 2.61 us | ss_hot | extracted core | met |
-| rewake_time | at most 20 us | 4.20 us | ss_cold | schematic | met |
-| rewake_excursion | at most 5 mV | 0.002 mV | tt | schematic | met |
-| offset_static (3 sigma, 20 samples) | within 3 mV | 0.46 mV | tt | extracted core | met |
-| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 4.38 mV | tt | extracted core | open (mean -0.48 mV, sigma 1.27 mV) |
-| offset_follower_p, _n, offset_filter_p, _n | within 1.2 mV | 2.44 mV (follower N) | tt | schematic | open (follower P 2.12, filter P 1.67, filter N 1.33 mV) |
+| startup_time | at most 2.7 us | 2.59 us | ss_hot | extracted core | met |
+| rewake_time | at most 20 us | 4.43 us | ss_cold | schematic | met |
+| rewake_excursion | at most 5 mV | 0.002 mV | ss_hot | schematic | met |
+| offset_static (3 sigma, 20 samples) | within 3 mV | 0.45 mV | tt | extracted core | met |
+| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 3.85 mV | tt | extracted core | open |
+| offset_follower_p, _n (3 sigma, 20 samples) | within 1.2 mV | 2.44 mV (N; P 2.12 mV) | tt | schematic | open |
+| offset_filter_p, _n (3 sigma, 20 samples) | within 1.2 mV | 1.08 mV (P; N 0.87 mV) | tt | schematic | met |
 | clkgen budgets (t_p1, gaps, t_dg, P3 width, chop) | as the plan | all met | all four | schematic | met |
 
 The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
 `core_step` block bench), so the input pair is now twice as wide at the same current, and the input
 chopper switches are 160 um to keep R_on (C_g + C_j) at 0.229 ns. The drawn core alone settles to
-0.059 % at ss_hot, and the followers add the rest of the 0.134 %. The step now comes at the 21st
-clock, because the chain had not finished starting at ss_hot when the code stepped at the 11th.
-Each hold gate's drawn source and drain strips couple its DAC side to its hold side, which moved
-the held node 2.1 mV in every hold, so an always-off copy of each gate from the other side's DAC
-output makes that coupling common mode. The droop figure ends each hold where P3 leaves VSS,
-because P3's own rising edge couples into the held node before P3B falls and that step belongs to
-the next track.
+0.059 % at ss_hot, and the followers add the rest of the 0.127 %: near either end of the held range
+at 3.0 V only one of their input pairs works. A constant-gm input stage closed the row in
+development runs but started 9 ns too late, so it is not in the op-amp (doc/failures.rst). The step
+comes at the 21st clock, because the chain had not finished starting at ss_hot when the code
+stepped at the 11th. Each hold gate's drawn source and drain strips couple its DAC side to its hold
+side, so an always-off copy of each gate from the other side's DAC output makes that coupling
+common mode. The droop figure ends each hold where P3 leaves VSS, because P3's own rising edge
+couples into the held node before P3B falls and that step belongs to the next track. After the
+4-code step the followers are still settling when P3 falls, and their input pairs' gate charge
+moves the held node about 1.3 mV in the first 35 ns of the hold, which keeps hold_droop_mv open
+at tt.
+
+The filter op-amps' input pairs are three times as wide as the followers', with 1.3 times their
+Miller capacitance, which brings their offsets inside the line and keeps their margin at the
+crossings. The chain's offset still misses by 0.05 mV, and the followers' offsets carry it.
 
 The filter is precharged through the followers. While hold_cm is high each filter resistor is
 bypassed, the followers hold every filter node at VCM, and the joins open in order on slow ramps
@@ -110,43 +121,38 @@ flow. Each is listed in `signoff/pending`.
 
 ## Simulation cost
 
-"Before" is the CI run of the last landing (commit "Step figures under gear at every corner", all
-schematic) and "after" is the CI run above, with the extracted core. Eight runs share eight cores
-in both.
+"Before" is the clean-clone CI run of the drawn core in the previous stop (commit "Chain offset on
+the drawn core listed as open"), and "after" is the CI run above. Eight runs share eight cores in
+both.
 
 | Figure | Before | After |
 |---|---|---|
-| clkgen bench, time points a clock, tt / ss_cold | 761 / 763 | 738 / 741 |
-| whole chain, time points a clock, tt | 450 (step, trap), 457 (tone) | 562 (step, gear), 449 (tone, trap), 432 (wake) |
-| whole chain, s of one core a simulated us, tt | 89 to 93 | 95 (tone), 89 (wake), 119 (step, gear) |
-| whole chain, s of one core a simulated us, ss_cold | 89 to 93 | 87 (wake), 123 (step, gear) |
-| step run, each corner | 12 to 13 min (8.3 us) | 19 to 20 min (9.93 us) |
-| tone run (16 us, tt) | 24 min | 25 min |
-| wake run, each of nine | 20 to 21 min (14.4 us) | 17 to 19 min (12.45 us) |
-| glitch and glitch_aligned runs (3 us, tt) | | 4.7 min each |
-| loops, four corners | | 2.5 to 4.4 min each |
-| CI wall time on 8 cores | 54 min (46 min in the landing record) | 57 min, ended SIGNOFF FAIL (below) |
+| clkgen bench, time points a clock, tt / ss_cold | 738 / 741 | 737 / 738 |
+| whole chain, time points a clock, tt | 562 (step, gear), 449 (tone, trap), 432 (wake) | 568 (step, gear), 451 (tone, trap), 431 (wake) |
+| whole chain, s of one core a simulated us, tt | 95 (tone), 89 (wake), 119 (step, gear) | 94 (tone), 87 (wake), 121 (step, gear) |
+| whole chain, s of one core a simulated us, ss_cold | 87 (wake), 123 (step, gear) | 82 (wake), 120 (step, gear) |
+| step run, each corner (9.93 us) | 19 to 20 min | 19 to 20 min |
+| tone run (16 us, tt) | 25 min | 25 min |
+| wake run, each of nine (12.45 us) | 17 to 19 min | 15.5 to 18.3 min |
+| glitch and glitch_aligned runs (3 us, tt) | 4.7 min each | 5.1 min each |
+| loops, four corners | 2.5 to 4.4 min each | 2.4 to 4.4 min each |
+| CI wall time on 8 cores | 57 min, ended SIGNOFF FAIL; 70 min (4176 s) in the landing record | 59 min (3560 s), SIGNOFF OPEN |
 
 The extracted core holds about 540 devices against 83 in its schematic, because Magic writes
 one device for each finger and the folding sinks keep 2.5 um fingers, and its 4.1 pF of wiring adds
-535 capacitors. The precharged filter cut the wake run by 2 us, but the chain still
-costs about 90 s of one core a microsecond, against a target of 50, and CI stays over its 30 minute
-target. `ci_time` in `signoff/pending` keeps it open.
-
-The CI run above ended SIGNOFF FAIL on one item: the patch of the planted fault gate_on_p2 no
-longer applied, because core's instance line in recsdac.sp had gained the break pins. Every other
-check passed or was open in `signoff/pending` (signoff/core.toml ended SIGNOFF PASS). The patch now
-carries the new line. `signoff run signoff/recsdac.toml --only faults` was started on it after CI:
-the patch applied and the faulty chain read 554 mV on glitch_deglitched (at most 10 mV), but the
-run was stopped during its clean reference runs, before its verdict.
+535 capacitors. The clock generator's two comparators left its time points a clock where they
+were. The chain still costs about 90 s of one core a microsecond, against a target of 50, because
+the step is capped at 0.5 ns (longer steps failed at the clock edges) and every clock carries
+hundreds of inverter and shifter transitions. The nine wake runs take about half of the CPU. CI
+stays over its 30 minute target, and `ci_time` in `signoff/pending` keeps it open.
 
 ![Differential output for a 0 dBFS 20 kHz tone](doc/tone.png)
 ![Held output at code 24 with and without the deglitching delay](doc/glitch.png)
 
-Both plots are made by `make plots` from the tone, glitch and glitch_aligned runs at tt (schematic)
-of the CI run above. Without the delay the hold gates follow the return-to-zero output and the held
-value drops by several hundred millivolts in every clock (563 mV); with P3 delayed the excursion is
-3.2 mV.
+Both plots are made by `make plots` from the tone, glitch and glitch_aligned runs at tt of the CI
+run above (extracted core). Without the delay the hold gates follow the return-to-zero output and
+the held value drops by several hundred millivolts in every clock (554 mV); with P3 delayed the
+excursion is 2.5 mV.
 
 ## Core layout
 
@@ -160,7 +166,9 @@ the mirror place of its partner's.
 - The input pair is four units a side in two rows, ABBA over BAAB, with shorted dummies at both
   ends, in its own n-well on the tail.
 - The four CMFB capacitors stand beside the pair, sense and refresh alternating and the sides crossed.
-- The hold gates, their dummies and their always-off crossed copies sit at mirrored places.
+- The hold gates, their dummies and their always-off crossed copies sit at mirrored places. Each
+  copy turns its hold side toward the dummy, as the gate does, which halved the held node's
+  coupling to the other side's DAC output (2.0 to 1.0 fF).
 - The folding sinks keep the 2.5 um fingers of their reference in a row of their own. Other
   devices have fingers of 40 to 75 um, because Magic writes one device for each finger.
 - The CMFB sense net and the hold nets have empty tracks and trunk slots beside them.
@@ -188,7 +196,7 @@ signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds the streams and the sequencer, and runs the tone bench at the typical corner; about 25 minutes, with no output until the run ends |
-| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; about 57 minutes on 8 cores |
+| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; about 59 minutes on 8 cores |
 | `make plots` | installs matplotlib and remakes every committed PNG from a signoff run's waves (`RUN=build/signoff/recsdac`) |
 | `make layout` | draws core into build/gds/core.gds; `make doc/core.png` remakes its picture |
 | `make crossings` | the block benches at the crossings outside the locked corners and a short EN pulse, recorded in doc/crossings.rst; not part of CI |
