@@ -174,7 +174,8 @@ Bias, level shifters, clock generator and sequencer
   spread remained and the comparator's own 3.5 to 4.3 ns adds at the slow hot corner. The ramps
   are now PMOS gates held in inversion against VDDA, whose oxide moves about 4 %, each tripping a
   small comparator against VCM. Over the four corners and six crossings t_p1 spans 32.3 to 35.2 ns,
-  t_dg 44.0 to 46.6 ns, and P3 is at least 69.6 ns wide (clkgen bench, schematic). This departs from
+  t_dg 44.0 to 46.6 ns, and P3 is at least 69.6 ns wide (``signoff sim`` of the clkgen bench at the
+  four corners and a development copy of the crossings configuration, schematic). This departs from
   the plan, whose delays are MIM capacitors.
 - **Repeated port name in the synthesised sequencer.** Yosys merged the bias_req and clk_en flops.
   Kit buffer cells now drive every output, as the macro needs anyway.
@@ -207,7 +208,8 @@ Bias, level shifters, clock generator and sequencer
   0.94 pF capacitors. Steering of two or three times both ways either left the low end slow or
   latched with both switches on at mid-range, because the two paths form a loop through the tails,
   and 1.5 times at the high end overran a fold sink in a rising slew (135 mV of overshoot in the
-  follower bench). The kept development version gave 8.1, 10.9 and 8.3 MHz at ss_hot, the same
+  follower bench). Its operating point first failed at ss_cold, because the steering mirrors' diodes
+  carry no current while their switches are off; 0.5 uA bleeds fixed it. The kept development version gave 8.1, 10.9 and 8.3 MHz at ss_hot, the same
   pm_follower (61.1 deg at ff_hot), and in the step deck on the extracted core settle 0.078 % at
   ss_hot, 0.071 % at ff_hot and 0.043 % at tt, with hold_droop_mv 0.34, 1.02 and 0.46 mV and
   15.38 mW at tt. The startup bench then read 2.709 us at ss_hot against 2.7 us, and the offset,

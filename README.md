@@ -28,7 +28,8 @@ latch and the output clamps stay on VDDD.
 One choice departs from the plan. The clock generator's two delays ramp PMOS gates held in
 inversion, not MIM capacitors, and each trips a small comparator against VCM rather than an
 inverter. The MIM's 10 % over its corners, VDDA and the inverter's trip point had spread t_p1 over
-28.1 to 38.6 ns against its 10 ns window (doc/failures.rst).
+28.1 to 38.6 ns against its 10 ns window (clkgen bench at the corners and crossings, schematic,
+before the change; doc/failures.rst).
 
 ## Results
 
@@ -168,7 +169,8 @@ the mirror place of its partner's.
 - The four CMFB capacitors stand beside the pair, sense and refresh alternating and the sides crossed.
 - The hold gates, their dummies and their always-off crossed copies sit at mirrored places. Each
   copy turns its hold side toward the dummy, as the gate does, which halved the held node's
-  coupling to the other side's DAC output (2.0 to 1.0 fF).
+  coupling to the other side's DAC output from 2.0 to 1.0 fF (Magic's capacitance extraction of
+  core in a `signoff run signoff/core.toml --only drc,lvs,pex`).
 - The folding sinks keep the 2.5 um fingers of their reference in a row of their own. Other
   devices have fingers of 40 to 75 um, because Magic writes one device for each finger.
 - The CMFB sense net and the hold nets have empty tracks and trunk slots beside them.
