@@ -33,9 +33,9 @@ build/streams/step.txt: model/modulator.py Makefile | build/streams
 build/streams/code24.txt: model/modulator.py Makefile | build/streams
 	$(MODULATOR) --code 24 --cycles 22 --out $@
 
-# Code 16 reaches the units at 10.18 us, after the wake bench's settled window.
+# Code 16 reaches the units at 9.37 us, as soon as the wake bench's settled window allows.
 build/streams/wake.txt: model/modulator.py Makefile | build/streams
-	$(MODULATOR) --levels 15 62 16 1 --cycles 78 --out $@
+	$(MODULATOR) --levels 15 57 16 1 --cycles 72 --out $@
 
 # SEQUENCER
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -1,7 +1,8 @@
 * SOLVER
 * KLU factors the whole chain's matrix in a quarter of Sparse's time, with the same waves.
-* The decks cap the step at 0.5 ns. A 1 or 2 ns step that runs into a P1 or P2 edge fails to
-* converge at any smaller step and ends in 'timestep too small'.
+* The decks cap the step at 1 ns. The earlier clock generator needed 0.5 ns, because a longer step
+* into its inverter-trip P1 edge never converged. With the comparator delays 1 ns runs at every
+* corner and saves about a third of the time points.
 .option klu
 
 * SUPPLIES

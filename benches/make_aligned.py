@@ -16,7 +16,7 @@ DECK = """recsdac glitch_aligned: code 24, hold gates on P2
 {macro}
 {dut}.model stream d_source(input_file="$ROOT/build/streams/code24.txt")
 
-.tran 1n 3u 0 0.5n uic
+.tran 1n 3u 0 1n uic
 .control
 save v(xdut.folp) v(xdut.foln) v(xdut.p2) v(xdut.p3)
 run

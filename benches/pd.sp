@@ -15,7 +15,7 @@ ven en 0 0
 xsequencer clk rst_n en bias_en clk_en hold_cm ready vddd vss sequencer
 cready ready 0 10f
 
-.tran 1n 2u 0 0.5n uic
+.tran 1n 2u 0 1n uic
 .control
 save i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm) i(vibias)
 run

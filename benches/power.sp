@@ -5,7 +5,7 @@ recsdac power: 0 dBFS 1 kHz tone near its zero crossing
 .include benches/dut.inc
 .model stream d_source(input_file="$ROOT/build/streams/tone1k.txt")
 
-.tran 1n 4u 0 0.5n uic
+.tran 1n 4u 0 1n uic
 .control
 save v(vdda) i(vdda) v(vddd) i(vddd) v(vrefp) i(vrefp) v(vrefn) i(vrefn) v(vcm) i(vcm) v(ibias)
 run

@@ -31,7 +31,7 @@ rready ready_source ready 1k
 cready ready 0 10f
 
 * BIAS_REQ falls eight clocks after EN is seen low, near 3.8 us, and the last microsecond reads OFF.
-.tran 1n 5u 0 0.5n uic
+.tran 1n 5u 0 1n uic
 .control
 save v(outp) v(outn) v(xdut.p3) v(ready) v(bias_en) v(clk_en) v(hold_cm)
 run

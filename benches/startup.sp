@@ -72,7 +72,7 @@ cloadn outn 0 5p
 .include spice/th.sp
 .include spice/sk.sp
 
-.tran 0.5n 5u 0 0.5n uic
+.tran 0.5n 5u 0 1n uic
 .control
 save vdacp vdacn folp foln xfilter.inp xfilter.inn vcm
 run

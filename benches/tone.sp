@@ -5,7 +5,7 @@ recsdac tone: 0 dBFS 20 kHz through the whole chain
 .include benches/dut.inc
 .model stream d_source(input_file="$ROOT/build/streams/tone20k.txt")
 
-.tran 1n 16u 0 0.5n uic
+.tran 1n 16u 0 1n uic
 .control
 save v(outp) v(outn)
 run

@@ -1,4 +1,4 @@
-recsdac wake: EN at 0.5 us, code 15 with DWA, a step to code 16 at 10.18 us, sequencer in d_cosim
+recsdac wake: EN at 0.5 us, code 15 with DWA, a step to code 16 at 9.37 us, sequencer in d_cosim
 .include benches/harness.inc
 .include benches/soc_reference.inc
 .include spice/recsdac.sp
@@ -28,9 +28,9 @@ rready ready_source ready 1k
 cready ready 0 10f
 
 * WAKE releases the outputs 25 clocks after BIAS_REQ, near 5 us. The filter is precharged in WAKE,
-* so the output settles by about 7.2 us at ss_cold, the code steps from 15 to 16 at 10.18 us, and the
-* last 2.2 us read the step.
-.tran 1n 12.45u 0 0.5n uic
+* so the output settles by about 7.2 us at ss_cold. The 2 us settled window then ends with the code
+* step from 15 to 16 at 9.37 us, and the run stops once the output step can be read 2 us later.
+.tran 1n 11.4u 0 1n uic
 .control
 save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3) v(ready)
 run
