@@ -266,7 +266,10 @@ Core layout
   core is 167.9 by 454.8 um, and the bias takes 20 uA more from VDDA. In a copy of ``core_step``
   that also averages cmc and vbn over its last 0.4 us (extracted), cmc sits 1.5, 3.3 and 4.6 mV
   below vbn at ss_cold, ss_hot and ff_hot, against 4.4, 6.6 and 6.8 mV before, the held common mode
-  moved 3 mV toward VCM, and the core settles to 0.058 % at ss_hot as before.
+  moved 3 mV toward VCM, and the core settles to 0.058 % at ss_hot as before. The glitch deck at tt
+  (``signoff sim``, extracted) took 407 s of one core against 446 s with the old core, both run side
+  by side at a load average of 9 to 12 on eight cores, with about 440 accepted time points a clock
+  in both, and its glitch figure moved from 2.51 to 2.79 mV.
 - **Held node moved 2.1 mV inside each hold on the drawn core** (``core_step`` at ss_hot, extracted,
   against 0.02 mV on the schematic; the step bench read 3.36 mV at ff_hot and 2.66 mV at tt). Each
   hold gate's first-metal source and drain strips couple its DAC side to its hold side by about
