@@ -344,6 +344,14 @@ Whole chain and benches
 
   The first column is from the CI run of the earlier revision. We take 0.01 % as the resolution
   of the settle figure in these decks.
+- **0.5 ns step cap no longer needed.** With the comparator delays in the clock generator the
+  whole-chain decks run with steps of up to 1 ns. The glitch deck at tt (trap) took 311 time points
+  a clock instead of 448, the step deck at ss_hot and ff_hot (gear) 414 and 437 instead of about 568,
+  and the wake deck finished at ss_cold and ff_hot (``signoff sim``, old 2.5 um sink fingers, eight
+  to ten runs sharing eight cores). Against the CI run of the 0.5 ns decks, settle moved from
+  0.127 to 0.129 % at ss_hot and stayed at 0.004 % at ff_hot, and the droop after the 4-code step
+  moved from 1.695 to 1.717 mV at ff_hot and from 0.29 to 0.30 mV at ss_hot. Startup at ss_hot
+  read 2.587 us in both. The glitch figure at tt moved from 2.51 to 2.53 mV with the cap alone.
 - **Whole-chain cost set by the clock generator.** clkgen and bias alone, with the 30 data
   shifters, took 880 time points a clock in the first microsecond of the step deck at tt (gear,
   reltol 1e-4), against 990 for the whole chain. The points come from the many inverter and
