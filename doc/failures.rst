@@ -334,8 +334,25 @@ Whole chain and benches
 - **Whole-chain cost set by the clock generator.** clkgen and bias alone, with the 30 data
   shifters, took 880 time points a clock in the first microsecond of the step deck at tt (gear,
   reltol 1e-4), against 990 for the whole chain. The points come from the many inverter and
-  shifter transitions that follow one another in every clock, each resolved to reltol 1e-4. A
-  clock generator with fewer stages in series is the way to a cheaper CI and is not done yet.
+  shifter transitions that follow one another in every clock, each resolved to reltol 1e-4.
+- **Clock generator bench slow for its device count, not for its edges.** In the clkgen bench at tt
+  (760 time points a clock, trap, reltol 1e-4, trtol 7) the 0.5 ns cap sets 326 points and four
+  clusters set the rest: CLK rising through P3 and P2 falling, P1 and P1D rising and the chop
+  drivers (0 to 10 ns, about 200 points), P1 falling through P1D to P2 rising and the chop latch
+  (37 to 46 ns, about 160), CLK falling with the clock shifter and the P1 ramp reset (81 to 85 ns,
+  about 60), and the data shifters with P3 rising (86 to 90 ns, about 80). With trtol 50, as in
+  the whole-chain decks, the bench takes 460 points a clock and only 134 lie above the cap.
+  Faster chop drivers, a faster P3 to P2 path, faster comparator recovery and faster shifter
+  latches each moved the count by less than 1 %, because an edge costs about the same points
+  whatever its speed. Holding the data still saved only 26 points (trtol 7) or 9 (trtol 50), yet
+  the 30 data shifters held 420 of the bench's transistors, and without them a run took 12 s
+  instead of 60 s (scratch copies of the bench, 7.5 clocks at tt, 6 to 8 runs on 8 cores).
+  The data shifters are now a cell of their own without output inverters, with one enable
+  inverter in clkgen for all 30, so 8 devices instead of 14. Their latches drive the unit
+  switches, and a bit is within 10 % of its level 12 ns after D at ss_cold (9 ns at tt) while it
+  has about 70 ns. The bench's time points stay at 751 (tt) and 760 (ss_cold), and its CPU falls
+  by about a quarter. Fewer points would take fewer edges in series on each phase edge, where the
+  P1 to P1D and P1D to P2 gaps at fs, -40 C (1.35 and 2.46 ns) leave little room.
 - **Power and power-down figures missing.** A ``.meas`` on a ``par()`` expression needs vectors
   that the deck's ``save`` line had dropped. The figures are now computed in ``.control`` from the
   saved currents.

@@ -65,36 +65,39 @@ xhcm hcmbx hcm vdda vss clkgen_inv wn=2u wp=5u ; hold and output-short switches
 xhcmb hcmx hcmb vdda vss clkgen_inv wn=2u wp=5u ; hold and output-short switches
 
 * DATA SHIFTERS
-xlsd0 d0 clk_en dh0 dhb0 vdda vddd vss level_shifter
-xlsd1 d1 clk_en dh1 dhb1 vdda vddd vss level_shifter
-xlsd2 d2 clk_en dh2 dhb2 vdda vddd vss level_shifter
-xlsd3 d3 clk_en dh3 dhb3 vdda vddd vss level_shifter
-xlsd4 d4 clk_en dh4 dhb4 vdda vddd vss level_shifter
-xlsd5 d5 clk_en dh5 dhb5 vdda vddd vss level_shifter
-xlsd6 d6 clk_en dh6 dhb6 vdda vddd vss level_shifter
-xlsd7 d7 clk_en dh7 dhb7 vdda vddd vss level_shifter
-xlsd8 d8 clk_en dh8 dhb8 vdda vddd vss level_shifter
-xlsd9 d9 clk_en dh9 dhb9 vdda vddd vss level_shifter
-xlsd10 d10 clk_en dh10 dhb10 vdda vddd vss level_shifter
-xlsd11 d11 clk_en dh11 dhb11 vdda vddd vss level_shifter
-xlsd12 d12 clk_en dh12 dhb12 vdda vddd vss level_shifter
-xlsd13 d13 clk_en dh13 dhb13 vdda vddd vss level_shifter
-xlsd14 d14 clk_en dh14 dhb14 vdda vddd vss level_shifter
-xlsd15 d15 clk_en dh15 dhb15 vdda vddd vss level_shifter
-xlsd16 d16 clk_en dh16 dhb16 vdda vddd vss level_shifter
-xlsd17 d17 clk_en dh17 dhb17 vdda vddd vss level_shifter
-xlsd18 d18 clk_en dh18 dhb18 vdda vddd vss level_shifter
-xlsd19 d19 clk_en dh19 dhb19 vdda vddd vss level_shifter
-xlsd20 d20 clk_en dh20 dhb20 vdda vddd vss level_shifter
-xlsd21 d21 clk_en dh21 dhb21 vdda vddd vss level_shifter
-xlsd22 d22 clk_en dh22 dhb22 vdda vddd vss level_shifter
-xlsd23 d23 clk_en dh23 dhb23 vdda vddd vss level_shifter
-xlsd24 d24 clk_en dh24 dhb24 vdda vddd vss level_shifter
-xlsd25 d25 clk_en dh25 dhb25 vdda vddd vss level_shifter
-xlsd26 d26 clk_en dh26 dhb26 vdda vddd vss level_shifter
-xlsd27 d27 clk_en dh27 dhb27 vdda vddd vss level_shifter
-xlsd28 d28 clk_en dh28 dhb28 vdda vddd vss level_shifter
-xlsd29 d29 clk_en dh29 dhb29 vdda vddd vss level_shifter
+* The 30 data shifters share one enable inverter, which leaves 58 devices out of every chain run.
+xmdne denb clk_en vss vss sg13_hv_nmos w=6u l=0.45u ; sinks the input pull-downs of 30 shifters at once, thick oxide for leakage
+xmdpe denb clk_en vddd vddd sg13_hv_pmos w=2.4u l=0.4u ; lifts the pull-down return while disabled
+xlsd0 d0 clk_en denb dh0 dhb0 vdda vddd vss data_shifter
+xlsd1 d1 clk_en denb dh1 dhb1 vdda vddd vss data_shifter
+xlsd2 d2 clk_en denb dh2 dhb2 vdda vddd vss data_shifter
+xlsd3 d3 clk_en denb dh3 dhb3 vdda vddd vss data_shifter
+xlsd4 d4 clk_en denb dh4 dhb4 vdda vddd vss data_shifter
+xlsd5 d5 clk_en denb dh5 dhb5 vdda vddd vss data_shifter
+xlsd6 d6 clk_en denb dh6 dhb6 vdda vddd vss data_shifter
+xlsd7 d7 clk_en denb dh7 dhb7 vdda vddd vss data_shifter
+xlsd8 d8 clk_en denb dh8 dhb8 vdda vddd vss data_shifter
+xlsd9 d9 clk_en denb dh9 dhb9 vdda vddd vss data_shifter
+xlsd10 d10 clk_en denb dh10 dhb10 vdda vddd vss data_shifter
+xlsd11 d11 clk_en denb dh11 dhb11 vdda vddd vss data_shifter
+xlsd12 d12 clk_en denb dh12 dhb12 vdda vddd vss data_shifter
+xlsd13 d13 clk_en denb dh13 dhb13 vdda vddd vss data_shifter
+xlsd14 d14 clk_en denb dh14 dhb14 vdda vddd vss data_shifter
+xlsd15 d15 clk_en denb dh15 dhb15 vdda vddd vss data_shifter
+xlsd16 d16 clk_en denb dh16 dhb16 vdda vddd vss data_shifter
+xlsd17 d17 clk_en denb dh17 dhb17 vdda vddd vss data_shifter
+xlsd18 d18 clk_en denb dh18 dhb18 vdda vddd vss data_shifter
+xlsd19 d19 clk_en denb dh19 dhb19 vdda vddd vss data_shifter
+xlsd20 d20 clk_en denb dh20 dhb20 vdda vddd vss data_shifter
+xlsd21 d21 clk_en denb dh21 dhb21 vdda vddd vss data_shifter
+xlsd22 d22 clk_en denb dh22 dhb22 vdda vddd vss data_shifter
+xlsd23 d23 clk_en denb dh23 dhb23 vdda vddd vss data_shifter
+xlsd24 d24 clk_en denb dh24 dhb24 vdda vddd vss data_shifter
+xlsd25 d25 clk_en denb dh25 dhb25 vdda vddd vss data_shifter
+xlsd26 d26 clk_en denb dh26 dhb26 vdda vddd vss data_shifter
+xlsd27 d27 clk_en denb dh27 dhb27 vdda vddd vss data_shifter
+xlsd28 d28 clk_en denb dh28 dhb28 vdda vddd vss data_shifter
+xlsd29 d29 clk_en denb dh29 dhb29 vdda vddd vss data_shifter
 
 * P1 DELAY
 * The ramp charges only while P2 is low, so the P3 and P2 fall times do not shorten P1.
