@@ -350,8 +350,13 @@ Whole chain and benches
   The data shifters are now a cell of their own without output inverters, with one enable
   inverter in clkgen for all 30, so 8 devices instead of 14. Their latches drive the unit
   switches, and a bit is within 10 % of its level 12 ns after D at ss_cold (9 ns at tt) while it
-  has about 70 ns. The bench's time points stay at 751 (tt) and 760 (ss_cold), and its CPU falls
-  by about a quarter. Fewer points would take fewer edges in series on each phase edge, where the
+  has about 70 ns. The bench keeps 751 time points a clock at tt and 760 at ss_cold, and a run
+  takes 108 s instead of 162 s at tt and 102 s instead of 164 s at ss_cold (scratch copies of the
+  whole bench, before and after side by side, 3 to 5 runs on 8 cores). The whole chain gains
+  less, since its extracted core dominates the cost of a point: the ``glitch`` deck at tt took
+  373 s instead of 384 s with 435 instead of 440 points a clock, and the ``power`` deck read
+  15.042 mW instead of 15.056 mW (``signoff sim``, schematic with the extracted core, 6 to 11
+  runs on 8 cores). Fewer points would take fewer edges in series on each phase edge, where the
   P1 to P1D and P1D to P2 gaps at fs, -40 C (1.35 and 2.46 ns) leave little room.
 - **Power and power-down figures missing.** A ``.meas`` on a ``par()`` expression needs vectors
   that the deck's ``save`` line had dropped. The figures are now computed in ``.control`` from the
