@@ -50,9 +50,12 @@ cfoln holdn vss 1.3p
 rholdp holdp vcm 1g
 rholdn holdn vcm 1g
 
-* The CMFB sense capacitors take their charge from the operating point, so the control node
-* starts near its settled level rather than at the gmin solution.
-.ic v(cmc)=0.9
+* CMFB START
+* The sense capacitors only hold charge, so a servo behind a large inductor gives the control node
+* the level that the switched refresh reaches in this sample. From .ic v(cmc)=0.9 the OTA outputs
+* started near 0.34 V and the holds still moved by 0.03 mV after six clocks.
+bservo servo 0 v = v(xcore.vbn) + (v(vdacp) + v(vdacn))/2 - v(vcm) ; sense capacitors at VCM minus vbn, as the refresh leaves them
+lservo servo cmc 1g ; a short at DC, under a femtoamp of change in the run
 
 * FOLLOWERS
 ifp bfp vss 10u
@@ -72,36 +75,28 @@ rsn sn vss 20k
 .include spice/core.sp
 
 .control
-save holdp holdn vdacp vdacn cmc fp fn sp sn vcm
-tran 0.5n 1.34u 0 0.5n
+save holdp holdn fp fn sp sn vcm
+tran 0.5n 356.6n 0 0.5n
 let held = (v(holdp) - v(holdn))*1000
-let cm = (v(vdacp) + v(vdacn))/2
 
 * HELD VALUES
-* Each hold is read 30 ns after its P3 falls. Even clocks transfer straight, odd ones swapped.
-meas tran hold2 find held at=5.18281e-07
-meas tran hold3 find held at=6.81042e-07
-meas tran hold4 find held at=8.43802e-07
-meas tran hold5 find held at=1.00656e-06
-meas tran hold6 find held at=1.16932e-06
-meas tran hold7 find held at=1.33208e-06
-meas tran cm_end find cm at=1.30208e-06
-meas tran control_end find v(cmc) at=1.30208e-06
+* Each hold is read 30 ns after its P3 falls. Clock 0 transfers straight, clock 1 swapped.
+meas tran hold0 find held at=1.927604e-07
+meas tran hold1 find held at=3.555208e-07
 
 * OP-AMP INPUT OFFSETS
-let fp_mv = (v(fp) - v(vcm))*1000
-let fn_mv = (v(fn) - v(vcm))*1000
-let sp_mv = (v(sp) - v(vcm))*1000
-let sn_mv = (v(sn) - v(vcm))*1000
-meas tran follower_p_offset_mv find fp_mv at=1.3e-6
-meas tran follower_n_offset_mv find fn_mv at=1.3e-6
-meas tran filter_p_offset_mv find sp_mv at=1.3e-6
-meas tran filter_n_offset_mv find sn_mv at=1.3e-6
+* Read at the first time point, which is the operating point. Once the DAC switches, VCM ripples
+* by about 120 mV behind its 10 Ohm and the op-amps' outputs lag it by up to 0.01 mV.
+let follower_p_offset_mv = (v(fp)[0] - v(vcm)[0])*1000
+let follower_n_offset_mv = (v(fn)[0] - v(vcm)[0])*1000
+let filter_p_offset_mv = (v(sp)[0] - v(vcm)[0])*1000
+let filter_n_offset_mv = (v(sn)[0] - v(vcm)[0])*1000
+print follower_p_offset_mv follower_n_offset_mv filter_p_offset_mv filter_n_offset_mv
 
 * FIGURES
 * The mean of a straight and a swapped hold is what the chopper cannot reach.
-let static_offset_mv = (hold6 + hold7)/2
-let chopped_offset_mv = (hold6 - hold7)/2
+let static_offset_mv = (hold0 + hold1)/2
+let chopped_offset_mv = (hold0 - hold1)/2
 let opamp_offset_mv = follower_p_offset_mv
 if abs(follower_n_offset_mv) > abs(opamp_offset_mv)
   let opamp_offset_mv = follower_n_offset_mv

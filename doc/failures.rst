@@ -36,6 +36,16 @@ OTA, CMFB and SC-DAC
 - **Sixteen AC runs in the loops bench.** Each re-solved the operating point, which took minutes at
   ss_cold. The four OTA copies (reset and transfer, chop straight and swapped) now have their own
   references and one injection drives all four, so the deck makes four AC runs.
+- **Offset bench still starting up after eight clocks.** From ``.ic v(cmc)=0.9`` the OTA outputs
+  started near 0.34 V common mode, and the refresh removes only about half of the sense capacitors'
+  error in each clock, so the straight holds still moved by up to 0.03 mV between the fifth and
+  seventh clocks (offset bench, tt, extracted core, sample 16). The eight-clock run cost 75 minutes
+  of one core for 20 samples. A servo behind a 1 GH inductor now starts the control node where the
+  refresh leaves it, as in the loops bench, and the first straight and swapped holds come within
+  0.003 mV of those after sixteen clocks (sample 1). The bench now runs two clocks and reads the
+  op-amps' offsets at the operating point. Every figure of the 20 samples agrees with the
+  eight-clock run to 0.012 mV, for 16.8 minutes of one core (both ``signoff sim`` runs on the same
+  host, which other runs shared).
 
 Op-amp, track-and-hold and filter
 ---------------------------------
