@@ -5,9 +5,6 @@ recsdac step: code 0, then code 30 from the 21st clock and code 26 from the 57th
 .include benches/dut.inc
 .model stream d_source(input_file="$ROOT/build/streams/step.txt")
 
-* Under trap the ff_hot run stopped at 3.3 us with 'timestep too small' at VREFP, so this deck
-* integrates with gear, as the first cut's decks did.
-.option method=gear
 .tran 1n 9.93u 0 1n uic
 .control
 save v(outp) v(outn) v(xdut.holdp) v(xdut.holdn) v(xdut.p3)
