@@ -265,21 +265,8 @@ Core layout
   50 mV higher. At ss_cold the held common mode sat 97 mV above VCM (``core_step``, schematic with
   the drawn finger counts), and the whole-chain wake run failed its common-mode check there. With
   the folding sinks alone back at their reference's 2.5 um fingers the common mode sits 4 mV off at
-  ss_cold, and wider PMOS fingers changed nothing. At ff_hot cmc still sat 35 mV above vbn.
-- **2.5 um sink fingers left 547 devices in the extraction.** The folding sinks' 240 fingers were
-  the largest part of it. Their reference is now one 10 um finger at 30 uA, and the sinks are 30 and
-  10 such fingers a side, so every sink finger still carries its reference's current at its width.
-  The two 10 uA mirrors of vbn are three reference fingers in series, since a 2.5 um finger against
-  the 10 um reference gave 9 % more than a quarter of its current and a 10 by 3 um finger 21 % more
-  than a third, while the stack gave 1.1 to 1.2 % more (DC operating point of the bare devices at
-  0.35 V, alike in ss at -40 C, tt at 27 C and ff at 125 C). The extraction holds 393 devices, the
-  core is 167.9 by 454.8 um, and the bias takes 20 uA more from VDDA. In a copy of ``core_step``
-  that also averages cmc and vbn over its last 0.4 us (extracted), cmc sits 1.5, 3.3 and 4.6 mV
-  below vbn at ss_cold, ss_hot and ff_hot, against 4.4, 6.6 and 6.8 mV before, the held common mode
-  moved 3 mV toward VCM, and the core settles to 0.058 % at ss_hot as before. The glitch deck at tt
-  (``signoff sim``, extracted) took 407 s of one core against 446 s with the old core, both run side
-  by side at a load average of 9 to 12 on eight cores, with about 440 accepted time points a clock
-  in both, and its glitch figure moved from 2.51 to 2.79 mV.
+  ss_cold, and wider PMOS fingers changed nothing. The sinks are drawn with 2.5 um fingers in a row
+  of their own, so the core is 263.8 by 444.1 um. At ff_hot cmc still sits 35 mV above vbn.
 - **Held node moved 2.1 mV inside each hold on the drawn core** (``core_step`` at ss_hot, extracted,
   against 0.02 mV on the schematic; the step bench read 3.36 mV at ff_hot and 2.66 mV at tt). Each
   hold gate's first-metal source and drain strips couple its DAC side to its hold side by about
@@ -429,9 +416,8 @@ before the CI run that the README names. The CI run's own figures are in the REA
   read 0.46 and 1.02 mV. The row stays in signoff/pending.
 - **Chain offset over its line** (3.85 mV at 3 sigma against 3.8 mV, above).
 - **Follower input offsets over their 0.4 mV sigma lines** (above); the filter op-amps now meet theirs.
-- **Common-mode control off vbn at ff_hot.** With the sinks at their reference's 2.5 um finger, cmc
-  sat 4 mV from vbn at ss_cold and 35 mV at ff_hot (``core_step``, extracted). A copy of the bench
-  that averages both over its last 0.4 us read 4.4 and 6.8 mV on that core, and reads 1.5 and
-  4.6 mV with the 10 um fingers (Core layout, above).
+- **Common-mode control 35 mV off at ff_hot.** With the sinks at their reference's finger, cmc sits
+  4 mV from vbn at ss_cold and 35 mV at ff_hot (``core_step``, extracted), so the PMOS mirrors' wide
+  fingers still count there.
 - **Nominal wake runs show microvolts**, because the nominal chain is exactly symmetric at code 15.
   The wake is judged by the mismatch samples and by the checks of the wake figure.

@@ -179,9 +179,8 @@ def n(source, gate, drain, w, l, ng):
 # ROWS
 # A row lists its items outward from the axis, the left half and then the right half, which is
 # drawn mirrored. Fingers are 40 to 75 um wide, because Magic writes one device for each finger
-# and every device costs the chain's simulations time. The folding sinks and every other mirror of
-# vbn keep the 10 um finger of their reference, because sinks wider than their reference's finger
-# moved the output common mode 97 mV at ss_cold. The 10 uA mirrors are three such fingers in series.
+# and every device costs the chain's simulations time. The folding sinks keep the 2.5 um fingers of
+# their reference, because wide fingers there moved the output common mode 97 mV at ss_cold.
 # Each hold gate copy turns its hold side toward the dummy, as the gate does, so that no strap of
 # the other side's DAC output stands beside a hold strap.
 
@@ -247,7 +246,7 @@ ROWS = [
                p("loadn", "vbpc", "outn", 300, 0.5, 6),         # load cascode
                p("vdda", "vbpl", "loadn", 480, 1, 10),          # load
                p("vdda", "ib_ota", "ib_ota", 16, 1, 2),         # bias diode
-               p("vdda", "ib_ota", "vbn", 24, 1, 3),
+               p("vdda", "ib_ota", "vbn", 8, 1, 1),
                p("vdda", "ib_ota", "vbnc", 8, 1, 1),
                p("vdda", "ben", "ib_ota", 2, 0.4, 1),           # power-down clamps
                p("vdda", "ben", "vbpl", 1, 0.4, 1)],
@@ -260,25 +259,21 @@ ROWS = [
                 p("vdda", "vbpl", "pref", 8, 1, 1),
                 p("vdda", "ben", "vbpc", 1, 0.4, 1)]),
     dict(kind="n", well="vss",
-         left=[n("vss", "vbn", "foldn", 300, 1, 30)],           # folding sink
-         right=[n("vss", "vbn", "foldp", 300, 1, 30)]),
+         left=[n("vss", "vbn", "foldn", 225, 1, 90)],           # folding sink
+         right=[n("vss", "vbn", "foldp", 225, 1, 90)]),
     dict(kind="n", well="vss",
          left=[n("foldn", "vbnc", "outn", 300, 0.5, 6),         # folding cascode
-               n("vss", "cmc", "foldn", 100, 1, 10),            # common-mode sink
-               n("nref", "vbnc", "vbn", 15, 0.5, 1),            # sink reference
-               n("vss", "vbn", "nref", 10, 1, 1),
+               n("vss", "cmc", "foldn", 75, 1, 30),              # common-mode sink
+               n("nref", "vbnc", "vbn", 5, 0.5, 1),             # sink reference
+               n("vss", "vbn", "nref", 2.5, 1, 1),
                n("ncbias", "vbnc", "vbnc", 5, 0.5, 1),          # cascode bias replica
                n("vss", "vbnc", "ncbias", 1.5, 2, 1),
                n("vss", "benb", "vbn", 1, 0.45, 1),             # power-down clamps
                n("vss", "benb", "outn", 1, 0.45, 1)],
          right=[n("foldp", "vbnc", "outp", 300, 0.5, 6),
-                n("vss", "cmc", "foldp", 100, 1, 10),
-                n("vss", "vbn", "vbpc_stack2", 10, 1, 1),       # PMOS cascode bias
-                n("vbpc_stack2", "vbn", "vbpc_stack1", 10, 1, 1),
-                n("vbpc_stack1", "vbn", "vbpc", 10, 1, 1),
-                n("vss", "vbn", "lref_stack2", 10, 1, 1),       # load reference
-                n("lref_stack2", "vbn", "lref_stack1", 10, 1, 1),
-                n("lref_stack1", "vbn", "lref", 10, 1, 1),
+                n("vss", "cmc", "foldp", 75, 1, 30),
+                n("vss", "vbn", "vbpc", 2.5, 1, 1),             # PMOS cascode bias
+                n("vss", "vbn", "lref", 2.5, 1, 1),             # load reference
                 n("lref", "vbnc", "vbpl", 5, 0.5, 1),
                 n("vss", "benb", "cmc", 1, 0.45, 1),
                 n("vss", "benb", "vbnc", 1, 0.45, 1),

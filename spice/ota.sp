@@ -2,20 +2,16 @@
 
 * BIAS FROM IB
 xmb1 ib ib vdda vdda sg13_hv_pmos w=16u l=1u ng=2 ; 20 uA reference diode, unit of the 1.2 mA tail
-xmb2 vbn ib vdda vdda sg13_hv_pmos w=24u l=1u ng=3 ; 30 uA into the NMOS reference, three of xmb1's fingers
-xmb3c vbn vbnc nref vss sg13_hv_nmos w=15u l=0.5u ; cascode copies the folding-node voltage onto the reference, at the folding cascodes' density
-xmb3 nref vbn vss vss sg13_hv_nmos w=10u l=1u ; 30 uA unit of the folding sinks, one 10 um finger as theirs
+xmb2 vbn ib vdda vdda sg13_hv_pmos w=8u l=1u ; 10 uA into the NMOS reference
+xmb3c vbn vbnc nref vss sg13_hv_nmos w=5u l=0.5u ; cascode copies the folding-node voltage onto the reference
+xmb3 nref vbn vss vss sg13_hv_nmos w=2.5u l=1u ; 10 uA unit of the folding sinks
 xmb7 vbnc ib vdda vdda sg13_hv_pmos w=8u l=1u ; 10 uA for the NMOS cascode bias
 xmb8 vbnc vbnc ncbias vss sg13_hv_nmos w=5u l=0.5u ; replica of the folding cascode at its current density
 xmb9 ncbias vbnc vss vss sg13_hv_nmos w=1.5u l=2u ; in triode, puts the folding nodes 0.08 to 0.1 V above the sink saturation
-xmb4s1 vbpc vbn vbpc_stack1 vss sg13_hv_nmos w=10u l=1u ; 10 uA for the PMOS cascode bias, three reference fingers in series
-xmb4s2 vbpc_stack1 vbn vbpc_stack2 vss sg13_hv_nmos w=10u l=1u ; middle of the stack
-xmb4s3 vbpc_stack2 vbn vss vss sg13_hv_nmos w=10u l=1u ; foot of the stack
+xmb4 vbpc vbn vss vss sg13_hv_nmos w=2.5u l=1u ; 10 uA for the PMOS cascode bias
 xmb5 vbpc vbpc pcbias vdda sg13_hv_pmos w=5u l=0.5u ; replica of the load cascode at its current density
 xmb6 pcbias vbpc vdda vdda sg13_hv_pmos w=2.5u l=1u ; in triode, leaves 0.24 to 0.32 V across the loads
-xmb10s1 lref vbn lref_stack1 vss sg13_hv_nmos w=10u l=1u ; 10 uA for the load reference, three reference fingers in series
-xmb10s2 lref_stack1 vbn lref_stack2 vss sg13_hv_nmos w=10u l=1u ; middle of the stack
-xmb10s3 lref_stack2 vbn vss vss sg13_hv_nmos w=10u l=1u ; foot of the stack
+xmb10 lref vbn vss vss sg13_hv_nmos w=2.5u l=1u ; 10 uA for the load reference
 xmb10c vbpl vbnc lref vss sg13_hv_nmos w=5u l=0.5u ; cascode keeps the sink at the reference drain voltage
 xmb11 vbpl vbpc pref vdda sg13_hv_pmos w=5u l=0.5u ; cascode copies the load-source voltage onto the reference
 xmb12 pref vbpl vdda vdda sg13_hv_pmos w=8u l=1u ; 10 uA unit of the 0.6 mA loads
@@ -26,10 +22,10 @@ xm1 foldn inp tail tail sg13_hv_pmos w=3600u l=0.4u ng=48 ; 1440 um2, the gm tha
 xm2 foldp inn tail tail sg13_hv_pmos w=3600u l=0.4u ng=48 ; matched to xm1
 
 * FOLDING SINKS
-xm3 foldn vbn vss vss sg13_hv_nmos w=300u l=1u ng=30 ; 0.9 mA fixed part, 30 units of the reference's finger
-xm4 foldp vbn vss vss sg13_hv_nmos w=300u l=1u ng=30 ; matched to xm3
-xm3c foldn cmc vss vss sg13_hv_nmos w=100u l=1u ng=10 ; 0.3 mA common-mode part, 10 units, so cmc sits at vbn
-xm4c foldp cmc vss vss sg13_hv_nmos w=100u l=1u ng=10 ; matched to xm3c
+xm3 foldn vbn vss vss sg13_hv_nmos w=225u l=1u ng=90 ; 0.9 mA fixed part, 90 units of the reference's finger
+xm4 foldp vbn vss vss sg13_hv_nmos w=225u l=1u ng=90 ; matched to xm3
+xm3c foldn cmc vss vss sg13_hv_nmos w=75u l=1u ng=30 ; 0.3 mA common-mode part, 30 units, so cmc sits at vbn
+xm4c foldp cmc vss vss sg13_hv_nmos w=75u l=1u ng=30 ; matched to xm3c
 
 * CASCODES
 xm5 outn vbnc foldn vss sg13_hv_nmos w=300u l=0.5u ng=6 ; 0.6 mA, wide for 0.2 V saturation at the 0.666 V output low
