@@ -72,7 +72,9 @@ cloadn outn 0 5p
 .include spice/th.sp
 .include spice/sk.sp
 
-.tran 0.5n 5u 0 1n uic
+* The step stays capped at 0.5 ns here, because at tt a 1 ns cap ended in 'timestep too small'
+* at 2.31 us.
+.tran 0.5n 5u 0 0.5n uic
 .control
 save vdacp vdacn folp foln xfilter.inp xfilter.inn vcm
 run

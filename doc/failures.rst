@@ -267,6 +267,17 @@ Core layout
   the folding sinks alone back at their reference's 2.5 um fingers the common mode sits 4 mV off at
   ss_cold, and wider PMOS fingers changed nothing. The sinks are drawn with 2.5 um fingers in a row
   of their own, so the core is 263.8 by 444.1 um. At ff_hot cmc still sits 35 mV above vbn.
+- **10 um sink fingers moved the droop after the 4-code step (not kept).** The folding sinks' 240
+  fingers of 2.5 um are the largest part of core's 547 extracted devices. Drawn as 10 um fingers on
+  a 10 um, 30 uA reference, with the two 10 uA mirrors of vbn as three reference fingers in series,
+  the extraction held 393 devices, the core measured 167.9 by 454.8 um, DRC, LVS and the layout
+  fault still passed, pm_ota read 70.6 deg at worst (ss_cold), and cmc sat 1.5 to 4.6 mV from vbn
+  against 4.4 to 6.8 mV before (a copy of ``core_step``, extracted). The glitch deck at tt took 407 s
+  of one core against 446 s, both run side by side. But the step deck at ff_hot (trap, 1 ns cap,
+  ``signoff sim``) read 1.94 mV of droop with the new core against 1.68 mV with the old one, with
+  the clock generator of the same revision in both, so the layout's hold nets or the sinks' new
+  operating point add 0.26 mV to a row that is already open. The core keeps its 2.5 um sinks until
+  the rebuilt followers show how much of the droop the core itself carries.
 - **Held node moved 2.1 mV inside each hold on the drawn core** (``core_step`` at ss_hot, extracted,
   against 0.02 mV on the schematic; the step bench read 3.36 mV at ff_hot and 2.66 mV at tt). Each
   hold gate's first-metal source and drain strips couple its DAC side to its hold side by about

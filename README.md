@@ -171,16 +171,14 @@ the mirror place of its partner's.
   copy turns its hold side toward the dummy, as the gate does, which halved the held node's
   coupling to the other side's DAC output from 2.0 to 1.0 fF (Magic's capacitance extraction of
   core in a `signoff run signoff/core.toml --only drc,lvs,pex`).
-- The folding sinks are 10 um fingers in a row of their own, each at the width and current of
-  their reference's single finger (30 uA). The two 10 uA mirrors of that reference are three of its
-  fingers in series. Other devices have fingers of 40 to 75 um, because Magic writes one device for
-  each finger and every device costs the chain's runs time.
+- The folding sinks keep the 2.5 um fingers of their reference in a row of their own. Other
+  devices have fingers of 40 to 75 um, because Magic writes one device for each finger.
 - The CMFB sense net and the hold nets have empty tracks and trunk slots beside them.
 - The OTA's inputs and control gates have their own pins (gatep, gaten, cmc), apart from the
   chopper's and the CMFB's (inp, inn, cmsense). The parent joins each pair, so that the loops bench
   can break the reset, transfer and common-mode loops there.
 
-The core measures 167.9 by 454.8 um (76,361 um2), and its extraction holds 393 devices. `signoff run signoff/core.toml` checks it with
+The core measures 263.8 by 444.1 um (117,154 um2). `signoff run signoff/core.toml` checks it with
 the kit's KLayout DRC deck on one thread, matches it with Magic and netgen, extracts its
 capacitance and runs the loops bench on the extraction at the four corners. A planted fault,
 tests/faults/core_cross_coupling.patch, wires one unit of the pair to the other side's gate and is
