@@ -360,6 +360,39 @@ Whole chain and benches
   0.127 to 0.129 % at ss_hot and stayed at 0.004 % at ff_hot, and the droop after the 4-code step
   moved from 1.695 to 1.717 mV at ff_hot and from 0.29 to 0.30 mV at ss_hot. Startup at ss_hot
   read 2.587 us in both. The glitch figure at tt moved from 2.51 to 2.53 mV with the cap alone.
+  The startup deck, which has ideal phases and no clock generator, stopped with 'timestep too
+  small' at 2.31 us at tt under a 1 ns cap in a CI run, so it keeps 0.5 ns.
+- **Step deck under gear for no reason left.** Gear came in when trap stopped the ff_hot step run at
+  3.3 us, with the earlier clock generator. With the comparator delays and a 1 ns cap trap finished
+  the step deck at all four corners in 13 to 14.5 minutes each, against 19.5 to 21 minutes under
+  gear in a CI run at a similar load (new core and data shifters in both, ``signoff sim``). Settle
+  moved by at most 0.01 % (0.0095 against 0.0129 % at tt, 0.032 against 0.038 % at ss_cold, 0.129
+  against 0.127 % at ss_hot, 0.006 against 0.016 % at ff_hot, gear first) and the droop by at most
+  0.09 mV, so the deck now integrates with trap like the others.
+- **Mismatch draws follow the netlist order.** With the core redrawn on 10 um sink fingers (Core
+  layout, not kept) the offset bench's op-amps took other draws for the same 20 seeds, because
+  ngspice draws each device's mismatch in the order it expands the netlist and core comes first.
+  offset_filter_p then read 1.21 mV at 3 sigma against 1.08 mV, and offset_follower_p 2.33 mV
+  against 2.12 mV, with no change to the op-amps. A 20-sample estimate of 3 sigma moves by about
+  16 % with its draws, so the filter op-amps' 10 % margin is thinner than it looks.
+- **CI still twice its target after the cuts.** We cut the runs in five ways: steps of up to 1 ns,
+  the step deck under trap, lean data shifters, a wake run that steps its code at the 57th clock
+  and ends at 11.4 us instead of 12.45 us, and an offset bench of two clocks. The clean-clone CI run
+  of commit "Core keeps its 2.5 um sinks, whose 10 um redraw moved the droop; startup deck back at a
+  0.5 ns cap" then took 62 minutes of wall time and 398 minutes of CPU on this session's host,
+  against 59 minutes for the previous revision on the previous host. The time points a clock fell
+  by about a third (tone 451 to 313, wake 431 to 294, step 568 to 309), but a whole-chain
+  microsecond still cost 93 to 102 s of one core with eight runs sharing the cores, because a
+  longer step needs more Newton iterations at every point. The tone run took 27.2 minutes, over
+  the 20 minute limit for one run. The offset bench fell to 21.8 minutes of CPU for its 20 samples.
+  Not every deck could be shortened. The step deck keeps 9.93 us, because its full-scale step waits
+  for start-up at ss_hot (21st clock), the full-scale window needs 5 us of filter settling at
+  ss_cold, and the droop needs four whole holds after the 4-code step. The startup deck keeps 5 us,
+  because its figure grows with the run (2.496, 2.526 and 2.587 us for runs cut at 3.8, 4.0 and 5 us
+  at ss_hot), so a shorter run would read a faster start-up. The 10 um sink fingers (Core layout)
+  were not kept. What is left is the cost of a point, which the device count of the chain sets:
+  the extracted core (547 devices), the 30 DAC units (300) and the op-amps (220). ``ci_time`` stays
+  in signoff/pending with these figures.
 - **Whole-chain cost set by the clock generator.** clkgen and bias alone, with the 30 data
   shifters, took 880 time points a clock in the first microsecond of the step deck at tt (gear,
   reltol 1e-4), against 990 for the whole chain. The points come from the many inverter and

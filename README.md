@@ -34,52 +34,62 @@ before the change; doc/failures.rst).
 ## Results
 
 Core is drawn, and every figure of a bench that holds it comes from its capacitance extraction.
-The other blocks are simulated on their schematics. All figures come from one `.ci/run` on a clean
-clone of commit "Crossings rerun with the new delays and filter op-amps, pending and failures
-brought up to date" (the CI run below), in ngspice 45 at the corners that the locked limits name
-(tt, ss_cold, ss_hot, ff_hot), and the worst corner is given. Rows marked open are in
-`signoff/pending` with their reason. signoff's table calls every row "on the schematic", because the
-op-amps, bias, DAC units and level shifters are not drawn yet.
+The other blocks are simulated on their schematics. The "after" figures come from one `.ci/run` on
+a clean clone of commit "Core keeps its 2.5 um sinks, whose 10 um redraw moved the droop; startup
+deck back at a 0.5 ns cap" (the CI run below), and the "before" figures from the clean-clone CI run
+of commit "Crossings rerun with the new delays and filter op-amps, pending and failures brought up
+to date". Both ran in ngspice 45 at the corners that the locked limits name (tt, ss_cold, ss_hot,
+ff_hot), and the worst corner is given. Rows marked open are in `signoff/pending` with their
+reason. signoff's table calls every row "on the schematic", because the op-amps, bias, DAC units
+and level shifters are not drawn yet.
 
-| Row | Limit | Worst figure | Corner | Source | State |
-|---|---|---|---|---|---|
-| tone_amplitude | 2.75 to 2.90 Vpp | 2.805 Vpp | tt | extracted core | met |
-| tone_fit | at most -40 dB | -51.0 dB | tt | extracted core | met |
-| fullscale_step | 1.62 to 1.72 V | 1.648 V | ss_cold | extracted core | met |
-| glitch_deglitched | at most 10 mV | 2.51 mV | tt | extracted core | met |
-| glitch_aligned | at least 100 mV | 554 mV | tt | extracted core | met |
-| settle | at most 0.1 % | 0.127 % | ss_hot | extracted core | open (0.011 % tt, 0.032 % ss_cold, 0.004 % ff_hot) |
-| noise (estimate) | at most 30 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
-| noise_stretch (estimate) | at most 20 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
-| pm_ota | at least 55 deg | 71.1 deg | ss_cold | extracted core | met |
-| pm_ota_cm | at least 55 deg | 88.6 deg | tt | extracted core | met |
-| pm_follower | at least 55 deg | 60.8 deg | ff_hot | schematic | met |
-| pm_filter | at least 55 deg | 67.0 deg | ff_hot | schematic | met |
-| wake_time | at most 20 us | 6.63 us | ss_cold | extracted core | met |
-| wake_excursion | at most 5 mV | 0.046 mV | ff_hot | extracted core | met |
-| wake_excursion_mismatch | at most 5 mV | 2.24 mV | tt | extracted core | met (0.53 to 2.24 mV over 5 samples) |
-| pd_current | at most 2 uA | 1.17 uA | ff_hot | extracted core | met |
-| active_power | at most 16 mW | 15.06 mW | tt | extracted core | met |
-| model_sndr, model_noise | | | | | not built |
-| sequencer_bench, sequencer_reset, flow rows | | | | | not built |
+| Row | Limit | Before | After | Corner (after) | Source | State |
+|---|---|---|---|---|---|---|
+| tone_amplitude | 2.75 to 2.90 Vpp | 2.805 Vpp | 2.806 Vpp | tt | extracted core | met |
+| tone_fit | at most -40 dB | -51.0 dB | -51.0 dB | tt | extracted core | met |
+| fullscale_step | 1.62 to 1.72 V | 1.648 V | 1.648 V | ss_cold | extracted core | met |
+| glitch_deglitched | at most 10 mV | 2.51 mV | 2.52 mV | tt | extracted core | met |
+| glitch_aligned | at least 100 mV | 554 mV | 555 mV | tt | extracted core | met |
+| settle | at most 0.1 % | 0.127 % | 0.128 % | ss_hot | extracted core | open (0.016 % tt, 0.035 % ss_cold, 0.003 % ff_hot) |
+| noise (estimate) | at most 30 uVrms | 16.8 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
+| noise_stretch (estimate) | at most 20 uVrms | 16.8 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
+| pm_ota | at least 55 deg | 71.1 deg | 71.1 deg | ss_cold | extracted core | met |
+| pm_ota_cm | at least 55 deg | 88.6 deg | 88.6 deg | tt | extracted core | met |
+| pm_follower | at least 55 deg | 60.8 deg | 60.8 deg | ff_hot | schematic | met |
+| pm_filter | at least 55 deg | 67.0 deg | 67.0 deg | ff_hot | schematic | met |
+| wake_time | at most 20 us | 6.63 us | 6.50 us | ss_cold | extracted core | met |
+| wake_excursion | at most 5 mV | 0.046 mV | 0.048 mV | ff_hot | extracted core | met |
+| wake_excursion_mismatch | at most 5 mV | 2.24 mV | 1.90 mV over four samples | tt | extracted core | open (sample 3 fails the wake figure's common-mode check at 1.551 V) |
+| pd_current | at most 2 uA | 1.17 uA | 1.16 uA | ff_hot | extracted core | met |
+| active_power | at most 16 mW | 15.06 mW | 15.05 mW | tt | extracted core | met |
+| model_sndr, model_noise | | | | | | not built |
+| sequencer_bench, sequencer_reset, flow rows | | | | | | not built |
 
 signoff/core.toml holds pm_ota on the drawn core by itself: 71.1 deg at ss_cold (SIGNOFF PASS, with
 DRC, LVS, the extraction and the layout fault).
 
 The project's own rows:
 
-| Row | Limit | Worst figure | Corner | Source | State |
-|---|---|---|---|---|---|
-| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.76 mV | tt | extracted core | open (1.69 mV ff_hot, 0.62 mV ss_cold, 0.29 mV ss_hot) |
-| hold_droop_follower (follower bench) | at most 1.7 mV | 1.23 mV | tt | schematic | met |
-| startup_time | at most 2.7 us | 2.59 us | ss_hot | extracted core | met |
-| rewake_time | at most 20 us | 4.43 us | ss_cold | schematic | met |
-| rewake_excursion | at most 5 mV | 0.002 mV | ss_hot | schematic | met |
-| offset_static (3 sigma, 20 samples) | within 3 mV | 0.45 mV | tt | extracted core | met |
-| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 3.85 mV | tt | extracted core | open |
-| offset_follower_p, _n (3 sigma, 20 samples) | within 1.2 mV | 2.44 mV (N; P 2.12 mV) | tt | schematic | open |
-| offset_filter_p, _n (3 sigma, 20 samples) | within 1.2 mV | 1.08 mV (P; N 0.87 mV) | tt | schematic | met |
-| clkgen budgets (t_p1, gaps, t_dg, P3 width, chop) | as the plan | all met | all four | schematic | met |
+| Row | Limit | Before | After | Corner (after) | Source | State |
+|---|---|---|---|---|---|---|
+| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.76 mV | 1.68 mV | tt | extracted core | met (1.676 mV ff_hot, 0.56 mV ss_cold, 0.26 mV ss_hot) |
+| hold_droop_follower (follower bench) | at most 1.7 mV | 1.23 mV | 1.23 mV | tt | schematic | met |
+| startup_time | at most 2.7 us | 2.59 us | 2.59 us | ss_hot | extracted core | met |
+| rewake_time | at most 20 us | 4.43 us | 4.43 us | ss_cold | schematic | met |
+| rewake_excursion | at most 5 mV | 0.002 mV | 0.002 mV | ss_hot | schematic | met |
+| offset_static (3 sigma, 20 samples) | within 3 mV | 0.45 mV | 0.45 mV | tt | extracted core | met |
+| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 3.85 mV | 3.85 mV | tt | extracted core | open |
+| offset_follower_p, _n (3 sigma, 20 samples) | within 1.2 mV | 2.12, 2.44 mV | 2.11, 2.44 mV | tt | schematic | open |
+| offset_filter_p, _n (3 sigma, 20 samples) | within 1.2 mV | 1.08, 0.87 mV | 1.08, 0.88 mV | tt | schematic | met |
+| clkgen budgets (t_p1, gaps, t_dg, P3 width, chop) | as the plan | all met | all met | all four | schematic | met |
+
+The step deck now integrates with trap and every whole-chain deck takes steps of up to 1 ns, which
+moved settle and droop by less than their resolution at each corner but brought hold_droop_mv just
+inside its line (doc/failures.rst). The droop figure follows where the solver's points fall on the
+P3 edges, so its 0.02 mV of margin is not a design margin. The wake run's mismatch draws changed
+when the data shifters lost 210 devices, because ngspice draws mismatch in netlist order. The new
+sample 3 settles its output common mode 51 mV above VCM, so the wake figure refuses it. The nominal
+output common mode sits 23 mV above VCM, and centring it is open.
 
 The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
 `core_step` block bench), so the input pair is now twice as wide at the same current, and the input
@@ -93,8 +103,8 @@ side, so an always-off copy of each gate from the other side's DAC output makes 
 common mode. The droop figure ends each hold where P3 leaves VSS, because P3's own rising edge
 couples into the held node before P3B falls and that step belongs to the next track. After the
 4-code step the followers are still settling when P3 falls, and their input pairs' gate charge
-moves the held node about 1.3 mV in the first 35 ns of the hold, which keeps hold_droop_mv open
-at tt.
+moves the held node about 1.3 mV in the first 35 ns of the hold, which leaves hold_droop_mv
+0.02 mV inside its line at tt.
 
 The filter op-amps' input pairs are three times as wide as the followers', with 1.3 times their
 Miller capacitance, which brings their offsets inside the line and keeps their margin at the
@@ -103,7 +113,7 @@ crossings. The chain's offset still misses by 0.05 mV, and the followers' offset
 The filter is precharged through the followers. While hold_cm is high each filter resistor is
 bypassed, the followers hold every filter node at VCM, and the joins open in order on slow ramps
 at the release. The output common mode therefore no longer rises 1.5 V through the filter after
-the release, and the wake run is 12.45 us instead of 14.4 us.
+the release, and the wake run needs 11.4 us instead of 14.4 us.
 
 At code 15 the nominal chain is exactly symmetric, so the nominal wake runs show only microvolts,
 and the wake is judged by the mismatch samples. The wake figure also requires the output common
@@ -115,43 +125,53 @@ in-band noise to 3.072 MHz, so it is not counted in band.
 
 The crossings outside the locked corners are in doc/crossings.rst (`make crossings`), run on the
 schematics after the clock generator's new delays and the filter op-amps' wider pairs went in.
-Every block meets its rows there. A short EN pulse on the whole chain ends in OFF with READY low and no P3 pulse.
+Every block met its rows there, and a short EN pulse on the whole chain ended in OFF with READY low
+and no P3 pulse. After the data shifters changed, only the clkgen bench was run again at the
+crossings, and it met every row. The other blocks' crossings and the short EN pulse were not run
+again.
 
 Not run yet: the Python model, the sequencer's self-checking bench and reset test, and its OpenROAD
 flow. Each is listed in `signoff/pending`.
 
 ## Simulation cost
 
-"Before" is the clean-clone CI run of the drawn core in the previous stop (commit "Chain offset on
-the drawn core listed as open"), and "after" is the CI run above. Eight runs share eight cores in
-both.
+"Before" is the clean-clone CI run of the previous revision named under Results, on the host of
+that session, and "after" is the CI run above, on this session's host. Eight runs share eight cores
+in both. The two hosts are of one kind but not equally fast (the same commit once took 59 and
+125 minutes), so only the time points a clock compare exactly.
 
 | Figure | Before | After |
 |---|---|---|
-| clkgen bench, time points a clock, tt / ss_cold | 738 / 741 | 737 / 738 |
-| whole chain, time points a clock, tt | 562 (step, gear), 449 (tone, trap), 432 (wake) | 568 (step, gear), 451 (tone, trap), 431 (wake) |
-| whole chain, s of one core a simulated us, tt | 95 (tone), 89 (wake), 119 (step, gear) | 94 (tone), 87 (wake), 121 (step, gear) |
-| whole chain, s of one core a simulated us, ss_cold | 87 (wake), 123 (step, gear) | 82 (wake), 120 (step, gear) |
-| step run, each corner (9.93 us) | 19 to 20 min | 19 to 20 min |
-| tone run (16 us, tt) | 25 min | 25 min |
-| wake run, each of nine (12.45 us) | 17 to 19 min | 15.5 to 18.3 min |
-| glitch and glitch_aligned runs (3 us, tt) | 4.7 min each | 5.1 min each |
-| loops, four corners | 2.5 to 4.4 min each | 2.4 to 4.4 min each |
-| CI wall time on 8 cores | 57 min, ended SIGNOFF FAIL; 70 min (4176 s) in the landing record | 59 min (3560 s), SIGNOFF OPEN |
+| whole chain, time points a clock, tt | 568 (step, gear), 451 (tone), 431 (wake) | 309 (step, trap), 313 (tone), 294 (wake) |
+| whole chain, s of one core a simulated us, tt | 94 (tone), 87 (wake), 121 (step, gear) | 102 (tone), 93 (wake), 100 (step, trap) |
+| step run, each corner (9.93 us) | 19 to 20 min | 15.3 to 17.4 min |
+| tone run (16 us, tt) | 25 min | 27.2 min |
+| wake run, each of nine | 15.5 to 18.3 min (12.45 us) | 16.6 to 18.3 min (11.4 us) |
+| glitch and glitch_aligned runs (3 us, tt) | 5.1 min each | 4.5 and 4.6 min |
+| offset bench, 20 samples | not recorded (93 min of CPU on the slower host) | 21.8 min of CPU |
+| startup, four corners | not recorded (48 min of CPU on the slower host) | 10.0 to 11.3 min each |
+| loops, four corners | 2.4 to 4.4 min each | 3.6 to 6.5 min each |
+| CI wall time on 8 cores | 59 min (3560 s) | 62 min (3743 s) |
+| CPU of `make check` | not recorded | 398 min |
 
-The extracted core holds about 540 devices against 83 in its schematic, because Magic writes
-one device for each finger and the folding sinks keep 2.5 um fingers, and its 4.1 pF of wiring adds
-535 capacitors. The clock generator's two comparators left its time points a clock where they
-were. The chain still costs about 90 s of one core a microsecond, against a target of 50, because
-the step is capped at 0.5 ns (longer steps failed at the clock edges) and every clock carries
-hundreds of inverter and shifter transitions. The nine wake runs take about half of the CPU. CI
-stays over its 30 minute target, and `ci_time` in `signoff/pending` keeps it open.
+The decks now take steps of up to 1 ns (0.5 ns before), which cut the time points a clock by about
+a third, and the step deck integrates with trap. Each point then needs more Newton iterations, so
+the cost of a whole-chain microsecond moved far less than the points. The 30 data shifters are a
+lean cell (spice/data_shifter.sp) without output inverters, with one enable inverter in clkgen for
+all of them, which takes 210 devices out of every chain run. The wake run steps its code as soon as
+the settled window allows and ends 1 us sooner, and the offset bench runs two clocks from a settled
+CMFB start. Drawing the core's folding sinks with 10 um fingers took the extraction from 547 to 393
+devices and the glitch run from 446 to 407 s of one core, but it moved the droop after the 4-code
+step, so it was not kept (doc/failures.rst).
+
+CI stays over its 30 minute and 240 minute targets, and `ci_time` in `signoff/pending` keeps it
+open. The nine wake runs take 167 of the 398 minutes.
 
 ![Differential output for a 0 dBFS 20 kHz tone](doc/tone.png)
 ![Held output at code 24 with and without the deglitching delay](doc/glitch.png)
 
-Both plots are made by `make plots` from the tone, glitch and glitch_aligned runs at tt of the CI
-run above (extracted core). Without the delay the hold gates follow the return-to-zero output and
+Both plots are made by `make plots` from the tone, glitch and glitch_aligned runs at tt of the
+previous revision's CI run (extracted core), and were not remade in this revision. Without the delay the hold gates follow the return-to-zero output and
 the held value drops by several hundred millivolts in every clock (554 mV); with P3 delayed the
 excursion is 2.5 mV.
 
@@ -198,7 +218,7 @@ signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds the streams and the sequencer, and runs the tone bench at the typical corner; about 25 minutes, with no output until the run ends |
-| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; about 59 minutes on 8 cores |
+| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; about 62 minutes and 400 minutes of CPU on 8 cores |
 | `make plots` | installs matplotlib and remakes every committed PNG from a signoff run's waves (`RUN=build/signoff/recsdac`) |
 | `make layout` | draws core into build/gds/core.gds; `make doc/core.png` remakes its picture |
 | `make crossings` | the block benches at the crossings outside the locked corners and a short EN pulse, recorded in doc/crossings.rst; not part of CI |
