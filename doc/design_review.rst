@@ -198,7 +198,7 @@ time by one reviewer with no part in it, working cases by hand against the kit's
        A rewake block deck of the followers and filter (a development deck, not committed) read 1.18
        to 3.40 mV over five samples at tt, against 1.40 to 5.71 mV with the joins alone (schematic).
        In the CI run of the drawn core the wake mismatch samples read 0.86 to 2.48 mV (extracted core).
-     - ``wake`` and ``rewake`` with mismatch; the wake run is 12.45 us instead of 14.4 us
+     - ``wake`` and ``rewake`` with mismatch; the wake run is 11.4 us instead of 14.4 us
    * - 21
      - The follower target was set on 0.83 V, while each side moves 1.667 V in the full-scale step.
      - serious

@@ -410,7 +410,7 @@ Whole chain and benches
   the 30 data shifters held 420 of the bench's transistors, and without them a run took 12 s
   instead of 60 s (scratch copies of the bench, 7.5 clocks at tt, 6 to 8 runs on 8 cores).
   The data shifters are now a cell of their own without output inverters, with one enable
-  inverter in clkgen for all 30, so 8 devices instead of 14. Their latches drive the unit
+  inverter in clkgen for all 30, so 9 transistors instead of 15. Their latches drive the unit
   switches, and a bit is within 10 % of its level 12 ns after D at ss_cold (9 ns at tt) while it
   has about 70 ns. The bench keeps 751 time points a clock at tt and 760 at ss_cold, and a run
   takes 108 s instead of 162 s at tt and 102 s instead of 164 s at ss_cold (scratch copies of the

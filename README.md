@@ -87,7 +87,7 @@ The step deck now integrates with trap and every whole-chain deck takes steps of
 moved settle and droop by less than their resolution at each corner but brought hold_droop_mv just
 inside its line (doc/failures.rst). The droop figure follows where the solver's points fall on the
 P3 edges, so its 0.02 mV of margin is not a design margin. The wake run's mismatch draws changed
-when the data shifters lost 210 devices, because ngspice draws mismatch in netlist order. The new
+when the data shifters lost 178 transistors, because ngspice draws mismatch in netlist order. The new
 sample 3 settles its output common mode 51 mV above VCM, so the wake figure refuses it. The nominal
 output common mode sits 23 mV above VCM, and centring it is open.
 
@@ -158,7 +158,7 @@ The decks now take steps of up to 1 ns (0.5 ns before), which cut the time point
 a third, and the step deck integrates with trap. Each point then needs more Newton iterations, so
 the cost of a whole-chain microsecond moved far less than the points. The 30 data shifters are a
 lean cell (spice/data_shifter.sp) without output inverters, with one enable inverter in clkgen for
-all of them, which takes 210 devices out of every chain run. The wake run steps its code as soon as
+all of them, which takes 178 transistors out of every chain run. The wake run steps its code as soon as
 the settled window allows and ends 1 us sooner, and the offset bench runs two clocks from a settled
 CMFB start. Drawing the core's folding sinks with 10 um fingers took the extraction from 547 to 393
 devices and the glitch run from 446 to 407 s of one core, but it moved the droop after the 4-code
