@@ -273,7 +273,7 @@ Core layout
   the extraction held 393 devices, the core measured 167.9 by 454.8 um, DRC, LVS and the layout
   fault still passed, pm_ota read 70.6 deg at worst (ss_cold), and cmc sat 1.5 to 4.6 mV from vbn
   against 4.4 to 6.8 mV before (a copy of ``core_step``, extracted). The glitch deck at tt took 407 s
-  of one core against 446 s, both run side by side. But the step deck at ff_hot (trap, 1 ns cap,
+  of one core against 446 s, both run side by side (``signoff sim``, extracted). But the step deck at ff_hot (trap, 1 ns cap,
   ``signoff sim``) read 1.94 mV of droop with the new core against 1.68 mV with the old one, with
   the clock generator of the same revision in both, so the layout's hold nets or the sinks' new
   operating point add 0.26 mV to a row that is already open. The core keeps its 2.5 um sinks until
@@ -355,8 +355,8 @@ Whole chain and benches
 - **0.5 ns step cap no longer needed.** With the comparator delays in the clock generator the
   whole-chain decks run with steps of up to 1 ns. The glitch deck at tt (trap) took 311 time points
   a clock instead of 448, the step deck at ss_hot and ff_hot (gear) 414 and 437 instead of about 568,
-  and the wake deck finished at ss_cold and ff_hot (``signoff sim``, old 2.5 um sink fingers, eight
-  to ten runs sharing eight cores). Against the CI run of the 0.5 ns decks, settle moved from
+  and the wake deck finished at ss_cold and ff_hot (``signoff sim``, extracted core with its 2.5 um
+  sink fingers, eight to ten runs sharing eight cores). Against the CI run of the 0.5 ns decks, settle moved from
   0.127 to 0.129 % at ss_hot and stayed at 0.004 % at ff_hot, and the droop after the 4-code step
   moved from 1.695 to 1.717 mV at ff_hot and from 0.29 to 0.30 mV at ss_hot. Startup at ss_hot
   read 2.587 us in both. The glitch figure at tt moved from 2.51 to 2.53 mV with the cap alone.
@@ -365,7 +365,9 @@ Whole chain and benches
 - **Step deck under gear for no reason left.** Gear came in when trap stopped the ff_hot step run at
   3.3 us, with the earlier clock generator. With the comparator delays and a 1 ns cap trap finished
   the step deck at all four corners in 13 to 14.5 minutes each, against 19.5 to 21 minutes under
-  gear in a CI run at a similar load (new core and data shifters in both, ``signoff sim``). Settle
+  gear in a CI run at a similar load (extracted core with 10 um sink fingers and the new data
+  shifters in both, ``signoff sim`` against the clean-clone CI run of commit "Merge branch
+  'h-offset'"). Settle
   moved by at most 0.01 % (0.0095 against 0.0129 % at tt, 0.032 against 0.038 % at ss_cold, 0.129
   against 0.127 % at ss_hot, 0.006 against 0.016 % at ff_hot, gear first) and the droop by at most
   0.09 mV, so the deck now integrates with trap like the others.
@@ -373,7 +375,15 @@ Whole chain and benches
   layout, not kept) the offset bench's op-amps took other draws for the same 20 seeds, because
   ngspice draws each device's mismatch in the order it expands the netlist and core comes first.
   offset_filter_p then read 1.21 mV at 3 sigma against 1.08 mV, and offset_follower_p 2.33 mV
-  against 2.12 mV, with no change to the op-amps. A 20-sample estimate of 3 sigma moves by about
+  against 2.12 mV, with no change to the op-amps (clean-clone CI run of commit "Merge branch
+  'h-offset'", extracted core). The core was redrawn back, and the same rows read 1.08 and 2.11 mV
+  in the next CI run. The data shifters come before core in the chain's netlist, so they moved the
+  wake bench's draws in the same way. Its sample 3 at tt now settles its output common mode at
+  1.551 V, 1 mV past the wake figure's 50 mV check, while the nominal chain sits at 1.523 V and the
+  other samples at 1.505 to 1.532 V (clean-clone CI run of commit "Core keeps its 2.5 um sinks,
+  whose 10 um redraw moved the droop; startup deck back at a 0.5 ns cap", extracted core). The
+  cause is the held common mode, 23 mV above VCM without mismatch, which is not centred yet, so
+  wake_excursion_mismatch stands in signoff/pending. A 20-sample estimate of 3 sigma moves by about
   16 % with its draws, so the filter op-amps' 10 % margin is thinner than it looks.
 - **CI still twice its target after the cuts.** We cut the runs in five ways: steps of up to 1 ns,
   the step deck under trap, lean data shifters, a wake run that steps its code at the 57th clock
@@ -393,6 +403,9 @@ Whole chain and benches
   were not kept. What is left is the cost of a point, which the device count of the chain sets:
   the extracted core (547 devices), the 30 DAC units (300) and the op-amps (220). ``ci_time`` stays
   in signoff/pending with these figures.
+- **CI printed no CPU time.** ``.ci/run`` first read ``times`` through a pipe, which runs it in a
+  subshell with no children of its own, so the first clean-clone run printed 0.0 minutes. It now
+  writes ``times`` to a file from its own shell.
 - **Whole-chain cost set by the clock generator.** clkgen and bias alone, with the 30 data
   shifters, took 880 time points a clock in the first microsecond of the step deck at tt (gear,
   reltol 1e-4), against 990 for the whole chain. The points come from the many inverter and

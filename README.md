@@ -89,7 +89,8 @@ inside its line (doc/failures.rst). The droop figure follows where the solver's 
 P3 edges, so its 0.02 mV of margin is not a design margin. The wake run's mismatch draws changed
 when the data shifters lost 178 transistors, because ngspice draws mismatch in netlist order. The new
 sample 3 settles its output common mode 51 mV above VCM, so the wake figure refuses it. The nominal
-output common mode sits 23 mV above VCM, and centring it is open.
+output common mode sits 23 mV above VCM (wake runs at tt of the CI run above, extracted core), and
+centring it is open.
 
 The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
 `core_step` block bench), so the input pair is now twice as wide at the same current, and the input
@@ -161,8 +162,9 @@ lean cell (spice/data_shifter.sp) without output inverters, with one enable inve
 all of them, which takes 178 transistors out of every chain run. The wake run steps its code as soon as
 the settled window allows and ends 1 us sooner, and the offset bench runs two clocks from a settled
 CMFB start. Drawing the core's folding sinks with 10 um fingers took the extraction from 547 to 393
-devices and the glitch run from 446 to 407 s of one core, but it moved the droop after the 4-code
-step, so it was not kept (doc/failures.rst).
+devices and the glitch run from 446 to 407 s of one core (`signoff sim` at tt, extracted core, both
+run side by side), but it moved the droop after the 4-code step, so it was not kept
+(doc/failures.rst).
 
 CI stays over its 30 minute and 240 minute targets, and `ci_time` in `signoff/pending` keeps it
 open. The nine wake runs take 167 of the 398 minutes.
