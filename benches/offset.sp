@@ -74,6 +74,8 @@ rsn sn vss 20k
 .include spice/scdac.sp
 .include spice/core.sp
 
+.option klu
+
 .control
 save holdp holdn fp fn sp sn vcm
 tran 0.5n 356.6n 0 0.5n

@@ -11,7 +11,9 @@ vcm vcm_source 0 1.5
 rcm vcm_source vcm 10
 
 * BIAS REQUEST AT 0.2 US
-.param period=162.7604n edge=0.3n t_request=0.2u
+* The phases take 1 ns edges, as the clock generator's drivers give them. With 0.3 ns edges a
+* 1 ns step cap once ended in 'timestep too small' at 2.31 us at tt.
+.param period=162.7604n edge=1n t_request=0.2u
 vben ben_source 0 pwl(0 0 {t_request} 0 {t_request+edge} {vdd})
 rben ben_source ben 1k
 vbenb benb_source 0 pwl(0 {vdd} {t_request} {vdd} {t_request+edge} 0)
@@ -32,7 +34,7 @@ vhcmb hcmb_source 0 0
 rhcmb hcmb_source hcmb 1k
 
 * PHASES
-* P3 stays low while hold_cm is high. P1 from 3.5 to 35 ns, P2 from 38.5 ns into the next clock.
+* P3 stays low while hold_cm is high. P1 from about 4.5 to 35 ns, P2 from 38.5 ns into the next clock.
 vp1 p1 0 pulse({vdd} 0 35n {edge} {edge} {period-31.8n} {period})
 vp1b p1b 0 pulse(0 {vdd} 35n {edge} {edge} {period-31.8n} {period})
 vp1d p1d 0 pulse({vdd} 0 36.5n {edge} {edge} {period-32.3n} {period})
@@ -72,9 +74,8 @@ cloadn outn 0 5p
 .include spice/th.sp
 .include spice/sk.sp
 
-* The step stays capped at 0.5 ns here, because at tt a 1 ns cap ended in 'timestep too small'
-* at 2.31 us.
-.tran 0.5n 5u 0 0.5n uic
+.option klu
+.tran 1n 5u 0 1n uic
 .control
 save vdacp vdacn folp foln xfilter.inp xfilter.inn vcm
 run
