@@ -5,7 +5,9 @@ recsdac tone: 0 dBFS 20 kHz through the whole chain
 .include benches/dut.inc
 .model stream d_source(input_file="$ROOT/build/streams/tone20k.txt")
 
-.tran 1n 16u 0 1n uic
+* The fit reads the output from 5 us, after start-up and the filter's settling at tt. Fits that end
+* anywhere between 11 and 16 us agree within 0.012 Vpp and 0.5 dB.
+.tran 1n 11u 0 1n uic
 .control
 save v(outp) v(outn)
 run

@@ -141,23 +141,30 @@ class Tap:
 
 
 class Capacitor:
-    def __init__(self, plus, minus, side):
+    def __init__(self, plus, minus, side, length=None):
         self.nets, self.side = (plus, minus), side
-        self.cell = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+        self.length = length or side
+        self.cell = pcell("cmim", w=f"{side:g}u", l=f"{self.length:g}u")
         self.width = self.slot = side + 1.2
-        self.height = side
+        self.height = self.length
 
     def draw(self, x, y, mirrored):
         left = x + 0.6
         top.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(nm(left), nm(y))))
-        plate_top = y + self.side + 0.6
+        plate_top = y + self.length + 0.6
         reach = plate_top + 1.7
         plus_x, minus_x = (left + self.side * 0.7, left + self.side * 0.25) if mirrored else \
             (left + self.side * 0.3, left + self.side * 0.75)
 
         # TOP PLATE
         # The top plate leaves on topmetal1 and drops to a metal5 island clear of the bottom plate.
-        rect("topmetal1", plus_x - 0.9, y + self.side - 2.0, plus_x + 0.9, plate_top + 2.6)
+        # A small plate's lead covers its whole width, so the joined topmetal1 keeps its width.
+        if self.side < 3:
+            plus_x, minus_x = (left + self.side - 0.9, left + 0.2) if mirrored else \
+                (left + 0.9, left + self.side - 0.2)
+            rect("topmetal1", left, y - 0.03, left + self.side, plate_top + 2.6)
+        else:
+            rect("topmetal1", plus_x - 0.9, y + self.length - 2.0, plus_x + 0.9, plate_top + 2.6)
         via("topvia1", plus_x, reach, size=0.42, pad=0.45, above="topmetal1")
         rect("metal5", plus_x - 0.36, reach - 0.36, plus_x + 0.36, reach + 0.36)
         stack(plus_x, reach, "metal3", "metal5")
@@ -215,7 +222,7 @@ def switches_nmos(a):
         n("cmsense", "p1", f"bot{a}", 1, 0.45, 1),
         n("vcm", "p2", f"top{a}", 2, 0.45, 1),
         n("vbn", "p2", f"bot{a}", 1, 0.45, 1),
-    ]
+    ] + ([Capacitor("cmsense", "p1b", 2.2, 1.2)] if a == "p" else [])    # CMFB, P1B coupling to the control side
 
 
 # INPUT PAIR AND CMFB CAPACITORS

@@ -16,6 +16,13 @@ xsn1p topn p1b outn vdda sg13_hv_pmos w=2u l=0.4u ; mirror of the P side
 xsp1c botp p1 cmc vss sg13_hv_nmos w=1u l=0.45u ; control side sits near 0.9 V
 xsn1c botn p1 cmc vss sg13_hv_nmos w=1u l=0.45u ; mirror of the P side
 
+* CONTROL-SIDE COUPLING
+* The P1 fall kicks the control side down through the switches' charge and about 4 fF of drawn
+* coupling to P1, which left the held common mode 18 to 31 mV above VCM. A capacitor from P1B
+* cancels it. MOS dummies on P1B did the same, but the loops deck then found no operating point at
+* ff_hot.
+xcc cmc p1b cap_cmim w=2.2u l=1.2u ; 4 fF, with 3 fF of its leads centres the held common mode at tt
+
 * RECHARGED TO VCM AND VBN ON P2
 xsp2n topp p2 vcm vss sg13_hv_nmos w=2u l=0.45u ; both devices, so the gate conducts at VCM at 3.0 V
 xsp2p topp p2b vcm vdda sg13_hv_pmos w=2u l=0.4u ; matched pair with xsp2n
