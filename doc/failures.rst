@@ -47,6 +47,22 @@ OTA, CMFB and SC-DAC
   eight-clock run to 0.012 mV, for 16.8 minutes of one core (both ``signoff sim`` runs on the same
   host, which other runs shared).
 
+- **Held common mode 18 to 31 mV above VCM on the drawn core.** When P1 falls, the CMFB's control
+  side is kicked down by the channel charge of its two P1 switches and by about 4 fF of drawn
+  coupling to P1. The refresh acts only in P1, so the OTA's output common mode stays high through
+  transfer and hold, and the follower outputs sat at 1.518 V at ss_cold, 1.525 V at tt and 1.531 V
+  at ff_hot (glitch deck at code 24, extracted core). In a copy of the extraction, removing the
+  4 fF alone brought tt to 1.510 V, and NMOS dummies on P1B of 4.5 um in all brought ss_cold, tt
+  and ff_hot within 2 mV of VCM. Drawn as 2.25 um a side, the dummies' gate strap added 5 fF from
+  P1B and the common mode fell to 1.489 V. At 1.1 um a side the loops deck found no operating point
+  at ff_hot (core_loops ran out of its 20 minutes in ``signoff run signoff/core.toml``, against
+  232 s without them). A MIM of 2.2 by 1.2 um from P1B to the control side replaced them, and the
+  follower outputs now sit at 1.498 V at tt. In the same runs hold_droop_mv read 1.65 mV at tt and
+  1.52 mV at ff_hot (1.68 and 1.68 mV before), settle 0.008 % and 0.004 % (0.016 and 0.003 %), and
+  glitch_mv at tt 2.84 mV (2.52 mV), because the hold gates' injection depends on the level they
+  switch at. All five wake samples at tt now give a figure, the largest 1.98 mV (``signoff sim`` of
+  the step, glitch and wake decks, extracted core).
+
 Op-amp, track-and-hold and filter
 ---------------------------------
 
@@ -403,6 +419,29 @@ Whole chain and benches
   were not kept. What is left is the cost of a point, which the device count of the chain sets:
   the extracted core (547 devices), the 30 DAC units (300) and the op-amps (220). ``ci_time`` stays
   in signoff/pending with these figures.
+- **A whole-chain time point costs what its devices cost.** In the glitch deck at tt (1.2 us, run
+  alone, ngspice ``rusage``) 81 of the 94 s go to device evaluation and 7.6 s to factoring. The
+  chain has 10,856 equations and 1,449 PSP devices, 543 of them in the extracted core, 439 in
+  clkgen with its 30 data shifters, 248 in the SC-DAC, 112 in the filter and 96 in the followers.
+  Each time point takes 4.2 Newton iterations, and 15 % of the points are rejected.
+- **Longer steps and other solver settings gave no cheaper microsecond.** The glitch deck at tt
+  read 2.52 mV under the 1 ns cap, but 2.92 mV under caps of 1.5 and 2 ns at xtrtol 50, and 2.82 to
+  2.85 mV under a 2 ns cap at xtrtol 7, 15 or 25, which took 1.3 to 2.4 times the CPU. An itl4 of
+  20, 40 or 100 changed no iteration, because the rejected points are cut by the truncation error
+  and not by Newton failures. With KLU the loops deck reported singular matrices and its gmin and
+  source stepping failed at tt, so it keeps Sparse (scratch copies of the decks that ``signoff
+  sim`` wrote, same host).
+- **Startup and offset decks on Sparse.** Neither deck included the whole-chain harness, so both
+  solved with Sparse, and the startup deck kept a 0.5 ns cap. Its ideal phases now take 1 ns
+  edges, as the clock generator's drivers give them, and with KLU and a 1 ns cap a corner takes
+  330 to 400 s instead of 600 to 680 s. startup_us read 2.3533 us at tt in both, and 2.5873 us at
+  ss_hot against 2.587 us in the CI run. With 0.3 ns edges the 1 ns cap had once failed at tt in
+  CI. The offset deck takes KLU, which cut a sample from 61 to 48 s, and its holds moved by at most
+  0.0002 mV.
+- **Tone run over the 20 minute limit.** The 16 us tone run took 25.8 minutes at tt with six other
+  runs on the machine. The fit reads the output from 5 us, and fits of the same waves ending
+  anywhere from 11 to 16 us agree within 0.012 Vpp and 0.5 dB (2.8034 Vpp and -50.98 dB at 11 us,
+  2.8055 Vpp and -51.02 dB at 16 us), so the run now ends at 11 us.
 - **CI printed no CPU time.** ``.ci/run`` first read ``times`` through a pipe, which runs it in a
   subshell with no children of its own, so the first clean-clone run printed 0.0 minutes. It now
   writes ``times`` to a file from its own shell.
@@ -476,5 +515,6 @@ before the CI run that the README names. The CI run's own figures are in the REA
 - **Common-mode control 35 mV off at ff_hot.** With the sinks at their reference's finger, cmc sits
   4 mV from vbn at ss_cold and 35 mV at ff_hot (``core_step``, extracted), so the PMOS mirrors' wide
   fingers still count there.
-- **Nominal wake runs show microvolts**, because the nominal chain is exactly symmetric at code 15.
+- **Nominal wake runs show less than 0.1 mV**, because the nominal chain is symmetric at code 15 but
+  for the CMFB coupling capacitor on one side of core (0.088 mV at tt).
   The wake is judged by the mismatch samples and by the checks of the wake figure.

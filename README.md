@@ -116,7 +116,8 @@ bypassed, the followers hold every filter node at VCM, and the joins open in ord
 at the release. The output common mode therefore no longer rises 1.5 V through the filter after
 the release, and the wake run needs 11.4 us instead of 14.4 us.
 
-At code 15 the nominal chain is exactly symmetric, so the nominal wake runs show only microvolts,
+At code 15 the nominal chain is symmetric but for the CMFB coupling capacitor, which core draws on
+one side only, so the nominal wake runs show less than 0.1 mV,
 and the wake is judged by the mismatch samples. The wake figure also requires the output common
 mode within 50 mV of VCM, READY high, P3 pulsing after the release and a live code step from 15 to
 16 on the held node and the output, so a chain that never wakes or never releases fails it. The
