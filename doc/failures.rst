@@ -294,6 +294,21 @@ Core layout
   the clock generator of the same revision in both, so the layout's hold nets or the sinks' new
   operating point add 0.26 mV to a row that is already open. The core keeps its 2.5 um sinks until
   the rebuilt followers show how much of the droop the core itself carries.
+- **7.5 um sink fingers on a 30 uA reference moved the droop as well (not kept).** The sinks kept
+  their 4 uA/um as 30 and 10 fingers of 7.5 um a side on one 7.5 um, 30 uA reference finger, with
+  the two 10 uA mirrors of vbn as three such fingers in series. The extraction held 393 devices.
+  The rows from the PMOS row up, every trunk and the core's width stayed where they were, and the
+  two rows below grew downward, so the core measured 263.8 by 452.3 um. The capacitance of holdp,
+  holdn, vdacp and vdacn in the extraction stayed the same to 0.01 fF, and DRC, LVS and the layout
+  fault passed. The step deck (``signoff sim``, extracted core, before the CMFB coupling capacitor)
+  read 1.85 mV of droop at ff_hot and 1.79 mV at tt, against 1.68 mV at both with the 2.5 um sinks
+  in a run beside it, so the hold nets' layout was not the cause. The extra 0.1 to 0.2 mV comes in
+  every hold, while P1 resets the DAC output. At ff_hot the 2.5 um sinks on the new 30 uA reference
+  read 1.81 mV, the 7.5 um sinks on the old 2.5 um, 10 uA reference 1.72 mV, and single 2.5 um
+  fingers in place of the two stacks 1.87 mV, so most of the movement comes with the 30 uA
+  reference. A 10 uA reference of three 7.5 um fingers in series read 1.71 mV at ff_hot and
+  1.66 mV at tt. The glitch deck at tt took 248 s of one core against 259 s, about 4 % less for
+  28 % fewer core devices (runs overlapping for two minutes only). The redraw is not kept.
 - **Held node moved 2.1 mV inside each hold on the drawn core** (``core_step`` at ss_hot, extracted,
   against 0.02 mV on the schematic; the step bench read 3.36 mV at ff_hot and 2.66 mV at tt). Each
   hold gate's first-metal source and drain strips couple its DAC side to its hold side by about
@@ -377,7 +392,8 @@ Whole chain and benches
   moved from 1.695 to 1.717 mV at ff_hot and from 0.29 to 0.30 mV at ss_hot. Startup at ss_hot
   read 2.587 us in both. The glitch figure at tt moved from 2.51 to 2.53 mV with the cap alone.
   The startup deck, which has ideal phases and no clock generator, stopped with 'timestep too
-  small' at 2.31 us at tt under a 1 ns cap in a CI run, so it keeps 0.5 ns.
+  small' at 2.31 us at tt under a 1 ns cap in a CI run, so it kept 0.5 ns until its phases took
+  1 ns edges (below).
 - **Step deck under gear for no reason left.** Gear came in when trap stopped the ff_hot step run at
   3.3 us, with the earlier clock generator. With the comparator delays and a 1 ns cap trap finished
   the step deck at all four corners in 13 to 14.5 minutes each, against 19.5 to 21 minutes under
@@ -398,14 +414,14 @@ Whole chain and benches
   1.551 V, 1 mV past the wake figure's 50 mV check, while the nominal chain sits at 1.523 V and the
   other samples at 1.505 to 1.532 V (clean-clone CI run of commit "Core keeps its 2.5 um sinks,
   whose 10 um redraw moved the droop; startup deck back at a 0.5 ns cap", extracted core). The
-  cause is the held common mode, 23 mV above VCM without mismatch, which is not centred yet, so
-  wake_excursion_mismatch stands in signoff/pending. A 20-sample estimate of 3 sigma moves by about
+  cause was the held common mode, 23 mV above VCM without mismatch, which the CMFB coupling
+  capacitor has since centred (OTA, CMFB and SC-DAC). A 20-sample estimate of 3 sigma moves by about
   16 % with its draws, so the filter op-amps' 10 % margin is thinner than it looks.
-- **CI still twice its target after the cuts.** We cut the runs in five ways: steps of up to 1 ns,
-  the step deck under trap, lean data shifters, a wake run that steps its code at the 57th clock
-  and ends at 11.4 us instead of 12.45 us, and an offset bench of two clocks. The clean-clone CI run
-  of commit "Core keeps its 2.5 um sinks, whose 10 um redraw moved the droop; startup deck back at a
-  0.5 ns cap" then took 62 minutes of wall time and 398 minutes of CPU on this session's host,
+- **CI still twice its target after the cuts (first attempt).** We cut the runs in five ways: steps
+  of up to 1 ns, the step deck under trap, lean data shifters, a wake run that steps its code at
+  the 57th clock and ends at 11.4 us instead of 12.45 us, and an offset bench of two clocks. The
+  clean-clone CI run of commit "Core keeps its 2.5 um sinks, whose 10 um redraw moved the droop;
+  startup deck back at a 0.5 ns cap" then took 62 minutes of wall time and 398 minutes of CPU on that session's host,
   against 59 minutes for the previous revision on the previous host. The time points a clock fell
   by about a third (tone 451 to 313, wake 431 to 294, step 568 to 309), but a whole-chain
   microsecond still cost 93 to 102 s of one core with eight runs sharing the cores, because a
@@ -442,6 +458,18 @@ Whole chain and benches
   runs on the machine. The fit reads the output from 5 us, and fits of the same waves ending
   anywhere from 11 to 16 us agree within 0.012 Vpp and 0.5 dB (2.8034 Vpp and -50.98 dB at 11 us,
   2.8055 Vpp and -51.02 dB at 16 us), so the run now ends at 11 us.
+- **CI at 44 minutes after the second round of cuts (second attempt).** The tone run ends at 11 us,
+  the startup deck takes 1 ns phase edges and steps with KLU, and the offset deck takes KLU. The
+  clean-clone CI run of commit "Pending drops the wake samples and the chain offset, which the
+  centred common mode and the new draws meet; failures record the common-mode fix and the cost
+  findings" took 2613 s of wall time and 274 minutes of CPU on 8 cores, against 3743 s and 398
+  minutes in the first attempt, on another host. The longest run was tone at 15.0 minutes. The
+  nine wake runs took 12.2 to 14.2 minutes each, 118 minutes in all, the four step runs 12.9 to
+  14.2, the startup runs 3.8 to 4.5 and the 20 offset samples 10.9 minutes together. The wake
+  runs started 8 to 21 minutes into the recsdac run and the planted fault's glitch run came after
+  them, so the wall time is about 9 minutes above the CPU spread over 8 cores. The 7.5 um sink fingers
+  (Core layout) were not kept. The targets of 30 and 240 minutes are still missed, and
+  ``ci_time`` stays in signoff/pending with these figures.
 - **CI printed no CPU time.** ``.ci/run`` first read ``times`` through a pipe, which runs it in a
   subshell with no children of its own, so the first clean-clone run printed 0.0 minutes. It now
   writes ``times`` to a file from its own shell.
@@ -497,24 +525,27 @@ Whole chain and benches
 Open
 ----
 
-Figures here are from ``signoff sim`` runs of the step and offset decks on the extracted core,
-before the CI run that the README names. The CI run's own figures are in the README.
+Figures here are from the clean-clone CI run that the README names, on the extracted core.
 
-- **First hold after the full-scale step 0.127 % off at ss_hot** with the new clock generator
-  (0.134 % before it). The drawn core alone settles to 0.059 % there (``core_step``), so the
-  followers add the rest. Near either end of the held range at 3.0 V only one of their input pairs
-  works and their unity gain falls to 7 MHz. A constant-gm input stage closed the row but started
-  too late (above). The row stays in signoff/pending.
-- **Droop after the 4-code step over 1.7 mV at tt** (1.756 mV, and 1.695 mV at ff_hot, with the new
-  clock generator and the filter op-amps' wider pairs; 1.63 and 1.699 mV with the swapped gate
-  copies alone). The core alone moves the held node 0.35 mV, and the followers, still settling
-  when P3 falls, add about 1.3 mV in the first 35 ns of the hold. The constant-gm followers above
-  read 0.46 and 1.02 mV. The row stays in signoff/pending.
-- **Chain offset over its line** (3.85 mV at 3 sigma against 3.8 mV, above).
-- **Follower input offsets over their 0.4 mV sigma lines** (above); the filter op-amps now meet theirs.
+- **First hold after the full-scale step 0.124 % off at ss_hot** (0.128 % before the CMFB coupling
+  capacitor). The drawn core alone settles to 0.059 % there (``core_step``), so the followers add
+  the rest. Near either end of the held range at 3.0 V only one of their input pairs works and
+  their unity gain falls to 7 MHz. A constant-gm input stage closed the row but started too late
+  (above). The row stays in signoff/pending.
+- **Droop after the 4-code step 0.05 mV inside its line** (1.65 mV at tt, 1.52 mV at ff_hot). The
+  core alone moves the held node 0.35 mV, and the followers, still settling when P3 falls, add
+  about 1.3 mV in the first 35 ns of the hold. The figure has moved by up to 0.2 mV with changes
+  that do not touch the hold nets (the common mode, the sinks' reference), so its margin is thin.
+  The constant-gm followers above read 0.46 and 1.02 mV.
+- **Follower input offsets over their 0.4 mV sigma lines** (1.77 and 1.99 mV at 3 sigma on the
+  current draws, above). The filter op-amps meet theirs, offset_filter_n by 0.01 mV on these draws.
+- **Offset rows follow the draws.** Adding one mismatch device to core moved offset_chain from 3.85
+  to 2.96 mV and offset_filter_n from 0.88 to 1.19 mV at 3 sigma, with no change to the op-amps,
+  so a 20-sample estimate of these rows moves by a quarter to a third with its draws.
 - **Common-mode control 35 mV off at ff_hot.** With the sinks at their reference's finger, cmc sits
   4 mV from vbn at ss_cold and 35 mV at ff_hot (``core_step``, extracted), so the PMOS mirrors' wide
   fingers still count there.
-- **Nominal wake runs show less than 0.1 mV**, because the nominal chain is symmetric at code 15 but
-  for the CMFB coupling capacitor on one side of core (0.088 mV at tt).
-  The wake is judged by the mismatch samples and by the checks of the wake figure.
+- **Nominal wake runs show up to 0.13 mV**, because the nominal chain is symmetric at code 15 but
+  for the CMFB coupling capacitor on one side of core (0.127 mV at ff_hot, 0.088 mV at tt). The
+  wake is judged by the mismatch samples and by the checks of the wake figure.
+- **CI over its targets** (43.6 minutes and 274 minutes of CPU against 30 and 240, above).

@@ -35,33 +35,34 @@ before the change; doc/failures.rst).
 
 Core is drawn, and every figure of a bench that holds it comes from its capacitance extraction.
 The other blocks are simulated on their schematics. The "after" figures come from one `.ci/run` on
-a clean clone of commit "Core keeps its 2.5 um sinks, whose 10 um redraw moved the droop; startup
-deck back at a 0.5 ns cap" (the CI run below), and the "before" figures from the clean-clone CI run
-of commit "Crossings rerun with the new delays and filter op-amps, pending and failures brought up
-to date". Both ran in ngspice 45 at the corners that the locked limits name (tt, ss_cold, ss_hot,
-ff_hot), and the worst corner is given. Rows marked open are in `signoff/pending` with their
-reason. signoff's table calls every row "on the schematic", because the op-amps, bias, DAC units
-and level shifters are not drawn yet.
+a clean clone of commit "Pending drops the wake samples and the chain offset, which the centred
+common mode and the new draws meet; failures record the common-mode fix and the cost findings"
+(the CI run below), and the "before" figures from the clean-clone CI run of commit "Core keeps its
+2.5 um sinks, whose 10 um redraw moved the droop; startup deck back at a 0.5 ns cap". Both ran in
+ngspice 45 at the corners that the locked limits name (tt, ss_cold, ss_hot, ff_hot), and the worst
+corner is given. Rows marked open are in `signoff/pending` with their reason. signoff's table calls
+every row "on the schematic", because the op-amps, bias, DAC units and level shifters are not drawn
+yet.
 
 | Row | Limit | Before | After | Corner (after) | Source | State |
 |---|---|---|---|---|---|---|
-| tone_amplitude | 2.75 to 2.90 Vpp | 2.805 Vpp | 2.806 Vpp | tt | extracted core | met |
+| tone_amplitude | 2.75 to 2.90 Vpp | 2.806 Vpp | 2.805 Vpp | tt | extracted core | met |
 | tone_fit | at most -40 dB | -51.0 dB | -51.0 dB | tt | extracted core | met |
 | fullscale_step | 1.62 to 1.72 V | 1.648 V | 1.648 V | ss_cold | extracted core | met |
-| glitch_deglitched | at most 10 mV | 2.51 mV | 2.52 mV | tt | extracted core | met |
-| glitch_aligned | at least 100 mV | 554 mV | 555 mV | tt | extracted core | met |
-| settle | at most 0.1 % | 0.127 % | 0.128 % | ss_hot | extracted core | open (0.016 % tt, 0.035 % ss_cold, 0.003 % ff_hot) |
+| glitch_deglitched | at most 10 mV | 2.52 mV | 2.84 mV | tt | extracted core | met |
+| glitch_aligned | at least 100 mV | 555 mV | 556 mV | tt | extracted core | met |
+| settle | at most 0.1 % | 0.128 % | 0.124 % | ss_hot | extracted core | open (0.008 % tt, 0.033 % ss_cold, 0.004 % ff_hot) |
 | noise (estimate) | at most 30 uVrms | 16.8 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
 | noise_stretch (estimate) | at most 20 uVrms | 16.8 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
 | pm_ota | at least 55 deg | 71.1 deg | 71.1 deg | ss_cold | extracted core | met |
-| pm_ota_cm | at least 55 deg | 88.6 deg | 88.6 deg | tt | extracted core | met |
+| pm_ota_cm | at least 55 deg | 88.6 deg | 88.8 deg | tt | extracted core | met |
 | pm_follower | at least 55 deg | 60.8 deg | 60.8 deg | ff_hot | schematic | met |
 | pm_filter | at least 55 deg | 67.0 deg | 67.0 deg | ff_hot | schematic | met |
-| wake_time | at most 20 us | 6.63 us | 6.50 us | ss_cold | extracted core | met |
-| wake_excursion | at most 5 mV | 0.046 mV | 0.048 mV | ff_hot | extracted core | met |
-| wake_excursion_mismatch | at most 5 mV | 2.24 mV | 1.90 mV over four samples | tt | extracted core | open (sample 3 fails the wake figure's common-mode check at 1.551 V) |
-| pd_current | at most 2 uA | 1.17 uA | 1.16 uA | ff_hot | extracted core | met |
-| active_power | at most 16 mW | 15.06 mW | 15.05 mW | tt | extracted core | met |
+| wake_time | at most 20 us | 6.50 us | 6.01 us | ff_hot | extracted core | met |
+| wake_excursion | at most 5 mV | 0.048 mV | 0.127 mV | ff_hot | extracted core | met |
+| wake_excursion_mismatch | at most 5 mV | 1.90 mV over four samples | 1.98 mV | tt | extracted core | met (five samples, 0.58 to 1.98 mV) |
+| pd_current | at most 2 uA | 1.16 uA | 1.16 uA | ff_hot | extracted core | met |
+| active_power | at most 16 mW | 15.05 mW | 15.03 mW | tt | extracted core | met |
 | model_sndr, model_noise | | | | | | not built |
 | sequencer_bench, sequencer_reset, flow rows | | | | | | not built |
 
@@ -72,30 +73,37 @@ The project's own rows:
 
 | Row | Limit | Before | After | Corner (after) | Source | State |
 |---|---|---|---|---|---|---|
-| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.76 mV | 1.68 mV | tt | extracted core | met (1.676 mV ff_hot, 0.56 mV ss_cold, 0.26 mV ss_hot) |
+| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.68 mV | 1.65 mV | tt | extracted core | met (1.52 mV ff_hot, 0.49 mV ss_cold, 0.33 mV ss_hot) |
 | hold_droop_follower (follower bench) | at most 1.7 mV | 1.23 mV | 1.23 mV | tt | schematic | met |
 | startup_time | at most 2.7 us | 2.59 us | 2.59 us | ss_hot | extracted core | met |
 | rewake_time | at most 20 us | 4.43 us | 4.43 us | ss_cold | schematic | met |
 | rewake_excursion | at most 5 mV | 0.002 mV | 0.002 mV | ss_hot | schematic | met |
-| offset_static (3 sigma, 20 samples) | within 3 mV | 0.45 mV | 0.45 mV | tt | extracted core | met |
-| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 3.85 mV | 3.85 mV | tt | extracted core | open |
-| offset_follower_p, _n (3 sigma, 20 samples) | within 1.2 mV | 2.12, 2.44 mV | 2.11, 2.44 mV | tt | schematic | open |
-| offset_filter_p, _n (3 sigma, 20 samples) | within 1.2 mV | 1.08, 0.87 mV | 1.08, 0.88 mV | tt | schematic | met |
+| offset_static (3 sigma, 20 samples) | within 3 mV | 0.45 mV | 0.49 mV | tt | extracted core | met |
+| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 3.85 mV | 2.96 mV | tt | extracted core | met, on new draws |
+| offset_follower_p, _n (3 sigma, 20 samples) | within 1.2 mV | 2.11, 2.44 mV | 1.77, 1.99 mV | tt | schematic | open, on new draws |
+| offset_filter_p, _n (3 sigma, 20 samples) | within 1.2 mV | 1.08, 0.88 mV | 0.63, 1.19 mV | tt | schematic | met, on new draws |
 | clkgen budgets (t_p1, gaps, t_dg, P3 width, chop) | as the plan | all met | all met | all four | schematic | met |
 
-The step deck now integrates with trap and every whole-chain deck takes steps of up to 1 ns, which
-moved settle and droop by less than their resolution at each corner but brought hold_droop_mv just
-inside its line (doc/failures.rst). The droop figure follows where the solver's points fall on the
-P3 edges, so its 0.02 mV of margin is not a design margin. The wake run's mismatch draws changed
-when the data shifters lost 178 transistors, because ngspice draws mismatch in netlist order. The new
-sample 3 settles its output common mode 51 mV above VCM, so the wake figure refuses it. The nominal
-output common mode sits 23 mV above VCM (wake runs at tt of the CI run above, extracted core), and
-centring it is open.
+The held common mode now sits on VCM. When P1 fell, the CMFB's control side was kicked down by its
+switches' charge and by about 4 fF of drawn coupling to P1, and because the refresh acts only in P1
+the OTA's output common mode stayed 18 to 31 mV high through transfer and hold. A 2.2 by 1.2 um MIM
+from P1B to the control side cancels the kick, and the follower outputs sit at 1.498 V at tt
+(glitch deck, extracted core). With the common mode centred, every wake sample gives a figure, the
+droop after the 4-code step fell to 1.65 mV at tt, and the deglitched glitch rose to 2.84 mV
+because the hold gates' injection depends on the level they switch at. The capacitor sits on one
+side of core, so the nominal chain at code 15 is no longer exactly symmetric and its wake
+excursion reads up to 0.13 mV.
+
+The new capacitor is a mismatch device of core, and ngspice draws mismatch in netlist order, so
+every op-amp in the offset bench and every wake sample took new draws. The offset rows moved by up
+to 0.9 mV at 3 sigma with no change to the op-amps. offset_chain now reads 2.96 mV and leaves
+`signoff/pending`, offset_filter_n reads 1.19 mV against its 1.2 mV line, and the followers stay
+open. A 20-sample estimate of 3 sigma moves this much with its draws (doc/failures.rst).
 
 The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
 `core_step` block bench), so the input pair is now twice as wide at the same current, and the input
 chopper switches are 160 um to keep R_on (C_g + C_j) at 0.229 ns. The drawn core alone settles to
-0.059 % at ss_hot, and the followers add the rest of the 0.127 %: near either end of the held range
+0.059 % at ss_hot, and the followers add the rest of the 0.124 %: near either end of the held range
 at 3.0 V only one of their input pairs works. A constant-gm input stage closed the row in
 development runs but started 9 ns too late, so it is not in the op-amp (doc/failures.rst). The step
 comes at the 21st clock, because the chain had not finished starting at ss_hot when the code
@@ -105,11 +113,11 @@ common mode. The droop figure ends each hold where P3 leaves VSS, because P3's o
 couples into the held node before P3B falls and that step belongs to the next track. After the
 4-code step the followers are still settling when P3 falls, and their input pairs' gate charge
 moves the held node about 1.3 mV in the first 35 ns of the hold, which leaves hold_droop_mv
-0.02 mV inside its line at tt.
+0.05 mV inside its line at tt.
 
 The filter op-amps' input pairs are three times as wide as the followers', with 1.3 times their
 Miller capacitance, which brings their offsets inside the line and keeps their margin at the
-crossings. The chain's offset still misses by 0.05 mV, and the followers' offsets carry it.
+crossings. The followers' offsets still miss their lines and carry most of the chain's offset.
 
 The filter is precharged through the followers. While hold_cm is high each filter resistor is
 bypassed, the followers hold every filter node at VCM, and the joins open in order on slow ramps
@@ -117,8 +125,8 @@ at the release. The output common mode therefore no longer rises 1.5 V through t
 the release, and the wake run needs 11.4 us instead of 14.4 us.
 
 At code 15 the nominal chain is symmetric but for the CMFB coupling capacitor, which core draws on
-one side only, so the nominal wake runs show less than 0.1 mV,
-and the wake is judged by the mismatch samples. The wake figure also requires the output common
+one side only, so the nominal wake runs show at most 0.13 mV, and the wake is judged by the
+mismatch samples. The wake figure also requires the output common
 mode within 50 mV of VCM, READY high, P3 pulsing after the release and a live code step from 15 to
 16 on the held node and the output, so a chain that never wakes or never releases fails it. The
 noise row is an estimate: `.noise` of the followers and filter, plus the sampled part (kT/C of the
@@ -130,7 +138,7 @@ schematics after the clock generator's new delays and the filter op-amps' wider 
 Every block met its rows there, and a short EN pulse on the whole chain ended in OFF with READY low
 and no P3 pulse. After the data shifters changed, only the clkgen bench was run again at the
 crossings, and it met every row. The other blocks' crossings and the short EN pulse were not run
-again.
+again, nor were any crossings after the CMFB coupling capacitor went into core.
 
 Not run yet: the Python model, the sequencer's self-checking bench and reset test, and its OpenROAD
 flow. Each is listed in `signoff/pending`.
@@ -140,43 +148,46 @@ flow. Each is listed in `signoff/pending`.
 "Before" is the clean-clone CI run of the previous revision named under Results, on the host of
 that session, and "after" is the CI run above, on this session's host. Eight runs share eight cores
 in both. The two hosts are of one kind but not equally fast (the same commit once took 59 and
-125 minutes), so only the time points a clock compare exactly.
+125 minutes), so only the time points a clock compare exactly. Run times are read from each run
+folder.
 
 | Figure | Before | After |
 |---|---|---|
-| whole chain, time points a clock, tt | 568 (step, gear), 451 (tone), 431 (wake) | 309 (step, trap), 313 (tone), 294 (wake) |
-| whole chain, s of one core a simulated us, tt | 94 (tone), 87 (wake), 121 (step, gear) | 102 (tone), 93 (wake), 100 (step, trap) |
-| step run, each corner (9.93 us) | 19 to 20 min | 15.3 to 17.4 min |
-| tone run (16 us, tt) | 25 min | 27.2 min |
-| wake run, each of nine | 15.5 to 18.3 min (12.45 us) | 16.6 to 18.3 min (11.4 us) |
-| glitch and glitch_aligned runs (3 us, tt) | 5.1 min each | 4.5 and 4.6 min |
-| offset bench, 20 samples | not recorded (93 min of CPU on the slower host) | 21.8 min of CPU |
-| startup, four corners | not recorded (48 min of CPU on the slower host) | 10.0 to 11.3 min each |
-| loops, four corners | 2.4 to 4.4 min each | 3.6 to 6.5 min each |
-| CI wall time on 8 cores | 59 min (3560 s) | 62 min (3743 s) |
-| CPU of `make check` | not recorded | 398 min |
+| whole chain, time points a clock, tt | 309 (step), 313 (tone), 294 (wake) | 304 (step), 307 (tone), 289 (wake) |
+| whole chain, s of one core a simulated us, tt | 100 (step), 102 (tone), 93 (wake) | 80 (step), 82 (tone), 71 (wake) |
+| step run, each corner (9.93 us) | 15.3 to 17.4 min | 12.9 to 14.2 min |
+| tone run (tt) | 27.2 min (16 us) | 15.0 min (11 us) |
+| wake run, each of nine (11.4 us) | 16.6 to 18.3 min | 12.2 to 14.2 min |
+| glitch and glitch_aligned runs (3 us, tt) | 4.5 and 4.6 min | 4.9 min each |
+| offset bench, 20 samples | 21.8 min of CPU | 10.9 min of CPU |
+| startup, four corners | 10.0 to 11.3 min each | 3.8 to 4.5 min each |
+| loops, four corners | 3.6 to 6.5 min each | 2.8 to 5.1 min each |
+| longest run | 27.2 min (tone) | 15.0 min (tone) |
+| CI wall time on 8 cores | 62 min (3743 s) | 43.6 min (2613 s) |
+| CPU of `make check` | 398 min | 274 min |
 
-The decks now take steps of up to 1 ns (0.5 ns before), which cut the time points a clock by about
-a third, and the step deck integrates with trap. Each point then needs more Newton iterations, so
-the cost of a whole-chain microsecond moved far less than the points. The 30 data shifters are a
-lean cell (spice/data_shifter.sp) without output inverters, with one enable inverter in clkgen for
-all of them, which takes 178 transistors out of every chain run. The wake run steps its code as soon as
-the settled window allows and ends 1 us sooner, and the offset bench runs two clocks from a settled
-CMFB start. Drawing the core's folding sinks with 10 um fingers took the extraction from 547 to 393
-devices and the glitch run from 446 to 407 s of one core (`signoff sim` at tt, extracted core, both
-run side by side), but it moved the droop after the 4-code step, so it was not kept
-(doc/failures.rst).
+The tone run ends at 11 us, since fits of the same waves ending anywhere from 11 to 16 us agree
+within 0.012 Vpp. The startup deck's ideal phases take 1 ns edges and the deck steps up to 1 ns,
+and the startup and offset decks solve with KLU like the whole-chain decks. The whole-chain runs
+took a fifth less time for the same points on this host, which no deck change explains, so part of
+the gain is the host. In a whole-chain run 86 % of the CPU is the evaluation of its 1,449 PSP
+devices, so the cost of a point follows the device count, and longer steps, other truncation
+bounds and Newton limits either moved the figures or saved nothing (doc/failures.rst). Drawing the
+folding sinks with 7.5 um fingers took core from 547 to 393 devices, but it saved only about 4 %
+of a glitch run and moved the droop, so it was not kept.
 
 CI stays over its 30 minute and 240 minute targets, and `ci_time` in `signoff/pending` keeps it
-open. The nine wake runs take 167 of the 398 minutes.
+open. The nine wake runs take 118 of the 274 minutes. They started 8 to 21 minutes into the
+recsdac run, after the benches listed before them in signoff/recsdac.toml, and the planted fault's
+glitch run came after the last of them, so that wake sample set the wall time.
 
 ![Differential output for a 0 dBFS 20 kHz tone](doc/tone.png)
 ![Held output at code 24 with and without the deglitching delay](doc/glitch.png)
 
-Both plots are made by `make plots` from the tone, glitch and glitch_aligned runs at tt of the
-previous revision's CI run (extracted core), and were not remade in this revision. Without the delay the hold gates follow the return-to-zero output and
-the held value drops by several hundred millivolts in every clock (554 mV); with P3 delayed the
-excursion is 2.5 mV.
+Both plots are made by `make plots` from the tone, glitch and glitch_aligned runs at tt of the CI
+run above (extracted core). Without the delay the hold gates follow the return-to-zero output and
+the held value drops by several hundred millivolts in every clock (556 mV); with P3 delayed the
+excursion is 2.8 mV.
 
 ## Core layout
 
@@ -196,12 +207,14 @@ the mirror place of its partner's.
   core in a `signoff run signoff/core.toml --only drc,lvs,pex`).
 - The folding sinks keep the 2.5 um fingers of their reference in a row of their own. Other
   devices have fingers of 40 to 75 um, because Magic writes one device for each finger.
-- The CMFB sense net and the hold nets have empty tracks and trunk slots beside them.
+- The CMFB sense net and the hold nets have empty tracks and trunk slots beside them. A 2.2 by
+  1.2 um MIM from P1B, at the end of the left NMOS switch row, cancels the kick that P1's fall
+  gives the sense net.
 - The OTA's inputs and control gates have their own pins (gatep, gaten, cmc), apart from the
   chopper's and the CMFB's (inp, inn, cmsense). The parent joins each pair, so that the loops bench
   can break the reset, transfer and common-mode loops there.
 
-The core measures 263.8 by 444.1 um (117,154 um2). `signoff run signoff/core.toml` checks it with
+The core measures 263.8 by 444.9 um (117,365 um2). `signoff run signoff/core.toml` checks it with
 the kit's KLayout DRC deck on one thread, matches it with Magic and netgen, extracts its
 capacitance and runs the loops bench on the extraction at the four corners. A planted fault,
 tests/faults/core_cross_coupling.patch, wires one unit of the pair to the other side's gate and is
