@@ -88,7 +88,7 @@ The held common mode now sits on VCM. When P1 fell, the CMFB's control side was 
 switches' charge and by about 4 fF of drawn coupling to P1, and because the refresh acts only in P1
 the OTA's output common mode stayed 18 to 31 mV high through transfer and hold. A 2.2 by 1.2 um MIM
 from P1B to the control side cancels the kick, and the follower outputs sit at 1.498 V at tt
-(glitch deck, extracted core). With the common mode centred, every wake sample gives a figure, the
+(`signoff sim` of the glitch deck before and after, extracted core). With the common mode centred, every wake sample gives a figure, the
 droop after the 4-code step fell to 1.65 mV at tt, and the deglitched glitch rose to 2.84 mV
 because the hold gates' injection depends on the level they switch at. The capacitor sits on one
 side of core, so the nominal chain at code 15 is no longer exactly symmetric and its wake
