@@ -309,6 +309,11 @@ Core layout
   reference. A 10 uA reference of three 7.5 um fingers in series read 1.71 mV at ff_hot and
   1.66 mV at tt. The glitch deck at tt took 248 s of one core against 259 s, about 4 % less for
   28 % fewer core devices (runs overlapping for two minutes only). The redraw is not kept.
+- **Small MIM failed DRC.** The CMFB coupling capacitor of 2.2 by 1.2 um took the large plates'
+  leads, whose topmetal1 strip, offset from the plate, left pieces narrower than TM1.a's 1.64 um,
+  and whose metal5 leads came 0.14 um apart against M5.b's 0.21 um. A plate under 3 um now takes a
+  topmetal1 lead as wide as itself, with the two metal5 leads at its opposite edges
+  (``signoff run signoff/core.toml --only drc,lvs,pex``).
 - **Held node moved 2.1 mV inside each hold on the drawn core** (``core_step`` at ss_hot, extracted,
   against 0.02 mV on the schematic; the step bench read 3.36 mV at ff_hot and 2.66 mV at tt). Each
   hold gate's first-metal source and drain strips couple its DAC side to its hold side by about
@@ -436,7 +441,7 @@ Whole chain and benches
   the extracted core (547 devices), the 30 DAC units (300) and the op-amps (220). ``ci_time`` stays
   in signoff/pending with these figures.
 - **A whole-chain time point costs what its devices cost.** In the glitch deck at tt (1.2 us, run
-  alone, ngspice ``rusage``) 81 of the 94 s go to device evaluation and 7.6 s to factoring. The
+  alone, extracted core, ngspice ``rusage``) 81 of the 94 s go to device evaluation and 7.6 s to factoring. The
   chain has 10,856 equations and 1,449 PSP devices, 543 of them in the extracted core, 439 in
   clkgen with its 30 data shifters, 248 in the SC-DAC, 112 in the filter and 96 in the followers.
   Each time point takes 4.2 Newton iterations, and 15 % of the points are rejected.
@@ -446,23 +451,23 @@ Whole chain and benches
   20, 40 or 100 changed no iteration, because the rejected points are cut by the truncation error
   and not by Newton failures. With KLU the loops deck reported singular matrices and its gmin and
   source stepping failed at tt, so it keeps Sparse (scratch copies of the decks that ``signoff
-  sim`` wrote, same host).
+  sim`` wrote, extracted core, same host).
 - **Startup and offset decks on Sparse.** Neither deck included the whole-chain harness, so both
   solved with Sparse, and the startup deck kept a 0.5 ns cap. Its ideal phases now take 1 ns
   edges, as the clock generator's drivers give them, and with KLU and a 1 ns cap a corner takes
   330 to 400 s instead of 600 to 680 s. startup_us read 2.3533 us at tt in both, and 2.5873 us at
   ss_hot against 2.587 us in the CI run. With 0.3 ns edges the 1 ns cap had once failed at tt in
   CI. The offset deck takes KLU, which cut a sample from 61 to 48 s, and its holds moved by at most
-  0.0002 mV.
+  0.0002 mV (``signoff sim`` of both decks and scratch copies of their netlists, extracted core).
 - **Tone run over the 20 minute limit.** The 16 us tone run took 25.8 minutes at tt with six other
-  runs on the machine. The fit reads the output from 5 us, and fits of the same waves ending
+  runs on the machine (``signoff sim``, extracted core). The fit reads the output from 5 us, and fits of the same waves ending
   anywhere from 11 to 16 us agree within 0.012 Vpp and 0.5 dB (2.8034 Vpp and -50.98 dB at 11 us,
   2.8055 Vpp and -51.02 dB at 16 us), so the run now ends at 11 us.
 - **CI at 44 minutes after the second round of cuts (second attempt).** The tone run ends at 11 us,
   the startup deck takes 1 ns phase edges and steps with KLU, and the offset deck takes KLU. The
   clean-clone CI run of commit "Pending drops the wake samples and the chain offset, which the
   centred common mode and the new draws meet; failures record the common-mode fix and the cost
-  findings" took 2613 s of wall time and 274 minutes of CPU on 8 cores, against 3743 s and 398
+  findings" (extracted core) took 2613 s of wall time and 274 minutes of CPU on 8 cores, against 3743 s and 398
   minutes in the first attempt, on another host. The longest run was tone at 15.0 minutes. The
   nine wake runs took 12.2 to 14.2 minutes each, 118 minutes in all, the four step runs 12.9 to
   14.2, the startup runs 3.8 to 4.5 and the 20 offset samples 10.9 minutes together. The wake

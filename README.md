@@ -172,9 +172,11 @@ and the startup and offset decks solve with KLU like the whole-chain decks. The 
 took a fifth less time for the same points on this host, which no deck change explains, so part of
 the gain is the host. In a whole-chain run 86 % of the CPU is the evaluation of its 1,449 PSP
 devices, so the cost of a point follows the device count, and longer steps, other truncation
-bounds and Newton limits either moved the figures or saved nothing (doc/failures.rst). Drawing the
+bounds and Newton limits either moved the figures or saved nothing (scratch copies of the glitch
+deck at tt, extracted core; doc/failures.rst). Drawing the
 folding sinks with 7.5 um fingers took core from 547 to 393 devices, but it saved only about 4 %
-of a glitch run and moved the droop, so it was not kept.
+of a glitch run and moved the droop (`signoff sim` of the glitch and step decks, extracted core),
+so it was not kept.
 
 CI stays over its 30 minute and 240 minute targets, and `ci_time` in `signoff/pending` keeps it
 open. The nine wake runs take 118 of the 274 minutes. They started 8 to 21 minutes into the
