@@ -178,6 +178,10 @@ folding sinks with 7.5 um fingers took core from 547 to 393 devices, but it save
 of a glitch run and moved the droop (`signoff sim` of the glitch and step decks, extracted core),
 so it was not kept.
 
+A second clean-clone run, of commit "README names the runs behind the common-mode figures", gave
+the same figures in 2618 s of wall time and 284 minutes of CPU, with tone again the longest run
+(15.8 minutes).
+
 CI stays over its 30 minute and 240 minute targets, and `ci_time` in `signoff/pending` keeps it
 open. The nine wake runs take 118 of the 274 minutes. They started 8 to 21 minutes into the
 recsdac run, after the benches listed before them in signoff/recsdac.toml, and the planted fault's
