@@ -43,8 +43,8 @@ rdacn vdacn_source vdacn 100
 xbias ibias ben benb vdda vfol1 vfol2 vflt1 vflt2 vdda vdda vdda vss bias
 xgatep vdacp holdp p3 p3b vdda vss th_switch
 xgaten vdacn holdn p3 p3b vdda vss th_switch
-xhold holdp holdn folp foln vcm hcm hcmb vfol1 vfol2 ben benb vdda vss th
-xfilter folp foln outp outn hcm hcmb vflt1 vflt2 ben benb vdda vss sk
+xhold holdp holdn folp foln folp foln vcm hcm hcmb vfol1 vfol2 ben benb vdda vss th
+xfilter folp foln outp outn outp outn hcm hcmb vflt1 vflt2 ben benb vdda vss sk
 
 * LOAD
 rloadp outp 0 20k

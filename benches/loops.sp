@@ -1,5 +1,9 @@
 recsdac loops: loop gains of the OTA, its common-mode loop, the followers and the filter op-amps
 
+* The first direct Newton solve of the operating point stalls for many minutes at ss_cold with the
+* op-amp copies in the deck, so ngspice starts with gmin stepping.
+.option noopiter
+
 * OTA AND CMFB
 
 * SUPPLIES AND REFERENCES
@@ -162,46 +166,105 @@ bc_tx_servo c_tx_servo c_vss v = v(xc_tx_core.vbn) + (v(c_tx_vdacp) + v(c_tx_vda
 lc_tx_servo c_tx_servo c_tx_cmcfb 1g
 
 
-* OP-AMPS
+* FOLLOWERS AND FILTER OP-AMPS
+* Three copies of the hold capacitors, followers and sections as they sit in the chain, held at VCM,
+* at code 0 (holdp at the low end of the held range and holdn at the high end) and at code 4,
+* where the NMOS pair of holdp's follower and the PMOS pair of holdn's are still turning on.
+* The hold gates track, so each follower's input sits on its DAC side, which is the stiffer case.
+* Each loop is broken at its op-amp's output pin, where all of its feedback passes, and each copy
+* has its own bias.
 
-* SUPPLY AND BIAS
+* SUPPLY AND REFERENCES
 vo_dd o_vdda 0 {vdd}
-vo_cm o_vcmsrc 0 1.5
-ro_cm o_vcmsrc o_vcm 10
-io_b1 o_ib1 0 10u
-io_b2 o_ib2 0 10u
-io_b3 o_ib3 0 10u
-io_b4 o_ib4 0 10u
-vo_ac o_ac 0 dc 0 ac 1
+vo_cm o_vcm_source 0 1.5
+ro_cm o_vcm_source o_vcm 10
 
-* FOLLOWER, LOOP BROKEN AT ITS INVERTING INPUT
-xo_c3f o_vcm 0 cap_cmim w=63.2u l=63.2u
-xo_f1 o_vcm o_fneg o_fout o_ib1 o_vdda 0 o_vdda 0 opamp tails=3 fold=2 miller=0.75
-lo_f o_fout o_fneg 1g
-co_f o_fneg o_ac 1
-xo_fr1 o_fout o_fmid 0 rhigh w=4u l=57.5u
-xo_fr2 o_fmid o_fin 0 rhigh w=4u l=57.5u
-xo_fc1 o_fmid o_fsk cap_cmim w=115.4u l=115.4u
-xo_fc2 o_fin 0 cap_cmim w=115.4u l=115.4u
-xo_f2 o_fin o_fsk o_fsk o_ib2 o_vdda 0 o_vdda 0 opamp pairs=3 miller=1.3
-ro_fl o_fsk 0 20k
-co_fl o_fsk 0 5p
+* HELD AT VCM
+vo_m_dacp o_m_dacp_source 0 1.5
+ro_m_dacp o_m_dacp_source o_m_dacp 10
+vo_m_dacn o_m_dacn_source 0 1.5
+ro_m_dacn o_m_dacn_source o_m_dacn 10
+io_m_ibias 0 o_m_ibias 10u
+xo_m_bias o_m_ibias o_vdda 0 o_vdda o_m_ibf1 o_m_ibf2 o_m_ibs1 o_m_ibs2 o_vdda o_vdda o_vdda 0 bias
+xo_m_gatep o_m_dacp o_m_holdp o_vdda 0 o_vdda 0 th_switch
+xo_m_gaten o_m_dacn o_m_holdn o_vdda 0 o_vdda 0 th_switch
+xo_m_hold o_m_holdp o_m_holdn o_m_folp o_m_foln o_m_folp_amp o_m_foln_amp o_vcm 0 o_vdda o_m_ibf1 o_m_ibf2 o_vdda 0 o_vdda 0 th
+xo_m_filter o_m_folp o_m_foln o_m_outp o_m_outn o_m_outp_amp o_m_outn_amp 0 o_vdda o_m_ibs1 o_m_ibs2 o_vdda 0 o_vdda 0 sk
+ro_m_loadp o_m_outp 0 20k
+co_m_loadp o_m_outp 0 5p
+ro_m_loadn o_m_outn 0 20k
+co_m_loadn o_m_outn 0 5p
 
-* SALLEN-KEY OP-AMP, LOOP BROKEN AT ITS INVERTING INPUT
-xo_s1 o_vcm o_sfol o_sfol o_ib3 o_vdda 0 o_vdda 0 opamp tails=3 fold=2 miller=0.75
-xo_sr1 o_sfol o_smid 0 rhigh w=4u l=57.5u
-xo_sr2 o_smid o_sin 0 rhigh w=4u l=57.5u
-xo_sc1 o_smid o_sout cap_cmim w=115.4u l=115.4u
-xo_sc2 o_sin 0 cap_cmim w=115.4u l=115.4u
-xo_s2 o_sin o_sneg o_sout o_ib4 o_vdda 0 o_vdda 0 opamp pairs=3 miller=1.3
-lo_s o_sout o_sneg 1g
-co_s o_sneg o_ac 1
-ro_sl o_sout 0 20k
-co_sl o_sout 0 5p
+* HELD AT CODE 0
+vo_e_dacp o_e_dacp_source 0 0.66625
+ro_e_dacp o_e_dacp_source o_e_dacp 10
+vo_e_dacn o_e_dacn_source 0 2.33375
+ro_e_dacn o_e_dacn_source o_e_dacn 10
+io_e_ibias 0 o_e_ibias 10u
+xo_e_bias o_e_ibias o_vdda 0 o_vdda o_e_ibf1 o_e_ibf2 o_e_ibs1 o_e_ibs2 o_vdda o_vdda o_vdda 0 bias
+xo_e_gatep o_e_dacp o_e_holdp o_vdda 0 o_vdda 0 th_switch
+xo_e_gaten o_e_dacn o_e_holdn o_vdda 0 o_vdda 0 th_switch
+xo_e_hold o_e_holdp o_e_holdn o_e_folp o_e_foln o_e_folp_amp o_e_foln_amp o_vcm 0 o_vdda o_e_ibf1 o_e_ibf2 o_vdda 0 o_vdda 0 th
+xo_e_filter o_e_folp o_e_foln o_e_outp o_e_outn o_e_outp_amp o_e_outn_amp 0 o_vdda o_e_ibs1 o_e_ibs2 o_vdda 0 o_vdda 0 sk
+ro_e_loadp o_e_outp 0 20k
+co_e_loadp o_e_outp 0 5p
+ro_e_loadn o_e_outn 0 20k
+co_e_loadn o_e_outn 0 5p
+
+* HELD AT CODE 4
+vo_q_dacp o_q_dacp_source 0 0.88825
+ro_q_dacp o_q_dacp_source o_q_dacp 10
+vo_q_dacn o_q_dacn_source 0 2.11175
+ro_q_dacn o_q_dacn_source o_q_dacn 10
+io_q_ibias 0 o_q_ibias 10u
+xo_q_bias o_q_ibias o_vdda 0 o_vdda o_q_ibf1 o_q_ibf2 o_q_ibs1 o_q_ibs2 o_vdda o_vdda o_vdda 0 bias
+xo_q_gatep o_q_dacp o_q_holdp o_vdda 0 o_vdda 0 th_switch
+xo_q_gaten o_q_dacn o_q_holdn o_vdda 0 o_vdda 0 th_switch
+xo_q_hold o_q_holdp o_q_holdn o_q_folp o_q_foln o_q_folp_amp o_q_foln_amp o_vcm 0 o_vdda o_q_ibf1 o_q_ibf2 o_vdda 0 o_vdda 0 th
+xo_q_filter o_q_folp o_q_foln o_q_outp o_q_outn o_q_outp_amp o_q_outn_amp 0 o_vdda o_q_ibs1 o_q_ibs2 o_vdda 0 o_vdda 0 sk
+ro_q_loadp o_q_outp 0 20k
+co_q_loadp o_q_outp 0 5p
+ro_q_loadn o_q_outn 0 20k
+co_q_loadn o_q_outn 0 5p
+
+* BREAKS
+vo_m_folp o_m_folp o_m_folp_amp dc 0 ac 0
+io_m_folp 0 o_m_folp_amp dc 0 ac 0
+vo_m_foln o_m_foln o_m_foln_amp dc 0 ac 0
+io_m_foln 0 o_m_foln_amp dc 0 ac 0
+vo_e_folp o_e_folp o_e_folp_amp dc 0 ac 0
+io_e_folp 0 o_e_folp_amp dc 0 ac 0
+vo_e_foln o_e_foln o_e_foln_amp dc 0 ac 0
+io_e_foln 0 o_e_foln_amp dc 0 ac 0
+vo_m_outp o_m_outp o_m_outp_amp dc 0 ac 0
+io_m_outp 0 o_m_outp_amp dc 0 ac 0
+vo_m_outn o_m_outn o_m_outn_amp dc 0 ac 0
+io_m_outn 0 o_m_outn_amp dc 0 ac 0
+vo_e_outp o_e_outp o_e_outp_amp dc 0 ac 0
+io_e_outp 0 o_e_outp_amp dc 0 ac 0
+vo_e_outn o_e_outn o_e_outn_amp dc 0 ac 0
+io_e_outn 0 o_e_outn_amp dc 0 ac 0
+vo_q_folp o_q_folp o_q_folp_amp dc 0 ac 0
+io_q_folp 0 o_q_folp_amp dc 0 ac 0
+vo_q_foln o_q_foln o_q_foln_amp dc 0 ac 0
+io_q_foln 0 o_q_foln_amp dc 0 ac 0
+vo_q_outp o_q_outp o_q_outp_amp dc 0 ac 0
+io_q_outp 0 o_q_outp_amp dc 0 ac 0
+vo_q_outn o_q_outn o_q_outn_amp dc 0 ac 0
+io_q_outn 0 o_q_outn_amp dc 0 ac 0
+
+.include spice/th.sp
+.include spice/sk.sp
+.include spice/bias.sp
+* The hold gates are drawn inside core, so this deck brings their schematic.
+.include spice/th_switch.sp
 
 .control
 * The gain of each break is Middlebrook's, from one voltage and one current injection.
-* Each run injects into all four copies at once.
+* Each run injects into all four copies at once. The followers ride on the differential runs
+* and the filter op-amps on the common-mode runs, and the phase at their crossings is reduced to
+* one turn before the margin is taken, because the section's capacitive feedforward can step the
+* unwrapped phase by a turn.
 
 * DIFFERENTIAL, VOLTAGE INJECTION
 alter @vc_rs_dp[acmag] = 0.5
@@ -212,12 +275,27 @@ alter @vc_ts_dp[acmag] = 0.5
 alter @vc_ts_dn[acmag] = -0.5
 alter @vc_tx_dp[acmag] = 0.5
 alter @vc_tx_dn[acmag] = -0.5
+alter @vo_m_folp[acmag] = 1
+alter @vo_m_foln[acmag] = 1
+alter @vo_e_folp[acmag] = 1
+alter @vo_q_folp[acmag] = 1
+alter @vo_e_foln[acmag] = 1
+alter @vo_q_foln[acmag] = 1
 ac dec 40 1e3 3e9
 let c_tv_rs = -(v(c_rs_chinp) - v(c_rs_chinn))/(v(c_rs_inp) - v(c_rs_inn))
 let c_tv_rx = -(v(c_rx_chinp) - v(c_rx_chinn))/(v(c_rx_inp) - v(c_rx_inn))
 let c_tv_ts = -(v(c_ts_chinp) - v(c_ts_chinn))/(v(c_ts_inp) - v(c_ts_inn))
 let c_tv_tx = -(v(c_tx_chinp) - v(c_tx_chinn))/(v(c_tx_inp) - v(c_tx_inn))
 set c_voltage_plot = $curplot
+foreach o_loop m_folp m_foln e_folp e_foln q_folp q_foln
+  let o_tv_{$o_loop} = -v(o_{$o_loop}_amp)/v(o_{$o_loop})
+end
+alter @vo_m_folp[acmag] = 0
+alter @vo_m_foln[acmag] = 0
+alter @vo_e_folp[acmag] = 0
+alter @vo_q_folp[acmag] = 0
+alter @vo_e_foln[acmag] = 0
+alter @vo_q_foln[acmag] = 0
 alter @vc_rs_dp[acmag] = 0
 alter @vc_rs_dn[acmag] = 0
 alter @vc_rx_dp[acmag] = 0
@@ -236,7 +314,36 @@ alter @ic_ts_dp[acmag] = 0.5
 alter @ic_ts_dn[acmag] = -0.5
 alter @ic_tx_dp[acmag] = 0.5
 alter @ic_tx_dn[acmag] = -0.5
+alter @io_m_folp[acmag] = 1
+alter @io_m_foln[acmag] = 1
+alter @io_e_folp[acmag] = 1
+alter @io_q_folp[acmag] = 1
+alter @io_e_foln[acmag] = 1
+alter @io_q_foln[acmag] = 1
 ac dec 40 1e3 3e9
+foreach o_loop m_folp m_foln e_folp e_foln q_folp q_foln
+  let o_tv = {$c_voltage_plot}.o_tv_{$o_loop}
+  let o_ix = -i(vo_{$o_loop})
+  let o_ti = (1 - o_ix)/o_ix
+  let o_loop_gain = (o_tv*o_ti - 1)/(o_tv + o_ti + 2)
+  let o_mag = db(o_loop_gain)
+  let o_ph = 180/pi*cph(o_loop_gain)
+  meas ac o_fc when o_mag=0
+  meas ac o_phc find o_ph at=o_fc
+  let o_pm = 180 + o_phc - 360*floor((o_phc+180)/360)
+  let o_turn = o_phc - o_pm
+  meas ac o_fturn when o_ph=o_turn from=o_fc
+  meas ac o_gturn find o_mag at=o_fturn
+  let o_gm = -o_gturn
+  set o_pm_{$o_loop} = "$&o_pm"
+  set o_gm_{$o_loop} = "$&o_gm"
+end
+alter @io_m_folp[acmag] = 0
+alter @io_m_foln[acmag] = 0
+alter @io_e_folp[acmag] = 0
+alter @io_q_folp[acmag] = 0
+alter @io_e_foln[acmag] = 0
+alter @io_q_foln[acmag] = 0
 let c_tv = {$c_voltage_plot}.c_tv_rs
 let c_ix = -(i(vc_rs_dp) - i(vc_rs_dn))
 let c_ti = (1 - c_ix)/c_ix
@@ -303,12 +410,27 @@ alter @vc_rs_cm[acmag] = 1.0
 alter @vc_rx_cm[acmag] = 1.0
 alter @vc_ts_cm[acmag] = 1.0
 alter @vc_tx_cm[acmag] = 1.0
+alter @vo_m_outp[acmag] = 1
+alter @vo_m_outn[acmag] = 1
+alter @vo_e_outp[acmag] = 1
+alter @vo_q_outp[acmag] = 1
+alter @vo_e_outn[acmag] = 1
+alter @vo_q_outn[acmag] = 1
 ac dec 40 1e3 3e9
 let c_tv_rs = -v(c_rs_cmcfb)/v(c_rs_cmc)
 let c_tv_rx = -v(c_rx_cmcfb)/v(c_rx_cmc)
 let c_tv_ts = -v(c_ts_cmcfb)/v(c_ts_cmc)
 let c_tv_tx = -v(c_tx_cmcfb)/v(c_tx_cmc)
 set c_voltage_plot = $curplot
+foreach o_loop m_outp m_outn e_outp e_outn q_outp q_outn
+  let o_tv_{$o_loop} = -v(o_{$o_loop}_amp)/v(o_{$o_loop})
+end
+alter @vo_m_outp[acmag] = 0
+alter @vo_m_outn[acmag] = 0
+alter @vo_e_outp[acmag] = 0
+alter @vo_q_outp[acmag] = 0
+alter @vo_e_outn[acmag] = 0
+alter @vo_q_outn[acmag] = 0
 alter @vc_rs_cm[acmag] = 0
 alter @vc_rx_cm[acmag] = 0
 alter @vc_ts_cm[acmag] = 0
@@ -319,7 +441,36 @@ alter @ic_rs_cm[acmag] = 1.0
 alter @ic_rx_cm[acmag] = 1.0
 alter @ic_ts_cm[acmag] = 1.0
 alter @ic_tx_cm[acmag] = 1.0
+alter @io_m_outp[acmag] = 1
+alter @io_m_outn[acmag] = 1
+alter @io_e_outp[acmag] = 1
+alter @io_q_outp[acmag] = 1
+alter @io_e_outn[acmag] = 1
+alter @io_q_outn[acmag] = 1
 ac dec 40 1e3 3e9
+foreach o_loop m_outp m_outn e_outp e_outn q_outp q_outn
+  let o_tv = {$c_voltage_plot}.o_tv_{$o_loop}
+  let o_ix = -i(vo_{$o_loop})
+  let o_ti = (1 - o_ix)/o_ix
+  let o_loop_gain = (o_tv*o_ti - 1)/(o_tv + o_ti + 2)
+  let o_mag = db(o_loop_gain)
+  let o_ph = 180/pi*cph(o_loop_gain)
+  meas ac o_fc when o_mag=0
+  meas ac o_phc find o_ph at=o_fc
+  let o_pm = 180 + o_phc - 360*floor((o_phc+180)/360)
+  let o_turn = o_phc - o_pm
+  meas ac o_fturn when o_ph=o_turn from=o_fc
+  meas ac o_gturn find o_mag at=o_fturn
+  let o_gm = -o_gturn
+  set o_pm_{$o_loop} = "$&o_pm"
+  set o_gm_{$o_loop} = "$&o_gm"
+end
+alter @io_m_outp[acmag] = 0
+alter @io_m_outn[acmag] = 0
+alter @io_e_outp[acmag] = 0
+alter @io_q_outp[acmag] = 0
+alter @io_e_outn[acmag] = 0
+alter @io_q_outn[acmag] = 0
 let c_tv = {$c_voltage_plot}.c_tv_rs
 let c_ix = -i(vc_rs_cm)
 let c_ti = (1 - c_ix)/c_ix
@@ -420,28 +571,79 @@ print cm_reset_straight_pm_deg cm_reset_swapped_pm_deg cm_transfer_straight_pm_d
 print ota_reset_ugf_mhz ota_transfer_ugf_mhz cm_reset_ugf_mhz cm_transfer_ugf_mhz ota_loop_gain_db
 print pm_ota_deg pm_cm_deg
 
-save o_fout o_fneg o_sout o_sneg
-ac dec 50 10 1g
-
-* The section's capacitive feedforward can make the unwrapped phase step by a turn, so the
-* phase at the crossing is reduced to one turn before the margin is taken.
-
-* FOLLOWER
-let o_tf = -v(o_fout)/v(o_fneg)
-let o_tfdb = db(o_tf)
-let o_tfph = cph(o_tf)*180/pi
-meas ac o_fu when o_tfdb=0
-meas ac o_fph find o_tfph at=$&o_fu
-let o_pmf = 180 + o_fph - 360*floor((o_fph+180)/360)
-echo pm_follower_deg = $&o_pmf
-
-* FILTER
-let o_ts = -v(o_sout)/v(o_sneg)
-let o_tsdb = db(o_ts)
-let o_tsph = cph(o_ts)*180/pi
-meas ac o_su when o_tsdb=0
-meas ac o_sph find o_tsph at=$&o_su
-let o_pms = 180 + o_sph - 360*floor((o_sph+180)/360)
-echo pm_filter_deg = $&o_pms
+* FOLLOWERS AND FILTER OP-AMPS
+* The lower half of the held range is holdp's loops at codes 0 and 4, the upper half holdn's.
+let pm_follower_vcm_deg = $o_pm_m_folp
+if $o_pm_m_foln < pm_follower_vcm_deg
+  let pm_follower_vcm_deg = $o_pm_m_foln
+end
+let pm_follower_low_deg = $o_pm_e_folp
+if $o_pm_q_folp < pm_follower_low_deg
+  let pm_follower_low_deg = $o_pm_q_folp
+end
+let pm_follower_high_deg = $o_pm_e_foln
+if $o_pm_q_foln < pm_follower_high_deg
+  let pm_follower_high_deg = $o_pm_q_foln
+end
+let pm_filter_vcm_deg = $o_pm_m_outp
+if $o_pm_m_outn < pm_filter_vcm_deg
+  let pm_filter_vcm_deg = $o_pm_m_outn
+end
+let pm_filter_low_deg = $o_pm_e_outp
+if $o_pm_q_outp < pm_filter_low_deg
+  let pm_filter_low_deg = $o_pm_q_outp
+end
+let pm_filter_high_deg = $o_pm_e_outn
+if $o_pm_q_outn < pm_filter_high_deg
+  let pm_filter_high_deg = $o_pm_q_outn
+end
+let pm_follower_deg = pm_follower_vcm_deg
+if pm_follower_low_deg < pm_follower_deg
+  let pm_follower_deg = pm_follower_low_deg
+end
+if pm_follower_high_deg < pm_follower_deg
+  let pm_follower_deg = pm_follower_high_deg
+end
+let pm_filter_deg = pm_filter_vcm_deg
+if pm_filter_low_deg < pm_filter_deg
+  let pm_filter_deg = pm_filter_low_deg
+end
+if pm_filter_high_deg < pm_filter_deg
+  let pm_filter_deg = pm_filter_high_deg
+end
+let gm_follower_db = $o_gm_m_folp
+let gm_filter_db = $o_gm_m_outp
+if $o_gm_m_foln < gm_follower_db
+  let gm_follower_db = $o_gm_m_foln
+end
+if $o_gm_e_folp < gm_follower_db
+  let gm_follower_db = $o_gm_e_folp
+end
+if $o_gm_e_foln < gm_follower_db
+  let gm_follower_db = $o_gm_e_foln
+end
+if $o_gm_q_folp < gm_follower_db
+  let gm_follower_db = $o_gm_q_folp
+end
+if $o_gm_q_foln < gm_follower_db
+  let gm_follower_db = $o_gm_q_foln
+end
+if $o_gm_m_outn < gm_filter_db
+  let gm_filter_db = $o_gm_m_outn
+end
+if $o_gm_e_outp < gm_filter_db
+  let gm_filter_db = $o_gm_e_outp
+end
+if $o_gm_e_outn < gm_filter_db
+  let gm_filter_db = $o_gm_e_outn
+end
+if $o_gm_q_outp < gm_filter_db
+  let gm_filter_db = $o_gm_q_outp
+end
+if $o_gm_q_outn < gm_filter_db
+  let gm_filter_db = $o_gm_q_outn
+end
+print pm_follower_vcm_deg pm_follower_low_deg pm_follower_high_deg pm_follower_deg gm_follower_db
+print pm_filter_vcm_deg pm_filter_low_deg pm_filter_high_deg pm_filter_deg gm_filter_db
 .endc
 .end

@@ -90,8 +90,8 @@ vdhb29 dhb29 0 {vdd}
 * FOLLOWERS AND FILTER
 xbias ibias ben benb ib_ota ib_fol1 ib_fol2 ib_flt1 ib_flt2 ib_dly1 ib_dly2 vdda vss bias
 vin holdp vcm dc 0 ac 1
-xhold holdp vcm folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th
-xfilter folp foln outp outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss sk
+xhold holdp vcm folp foln folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th
+xfilter folp foln outp outn outp outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss sk
 rloadp outp 0 20k noisy=0
 cloadp outp 0 5p
 rloadn outn 0 20k noisy=0
@@ -108,14 +108,14 @@ xdac
 + dhb17 dhb18 dhb19 dhb20 dhb21 dhb22 dhb23 dhb24 dhb25 dhb26 dhb27 dhb28 dhb29
 + p1 p1b p1d p1db p2 p2b p2d p2db vrefp vrefn vcm sump sumn vdacp vdacn vdda vss scdac
 xcore sump sumn vdacp vdacn holdp_t holdn_t vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota_t ben benb inp inn inp inn cmc cmc vdda vss core
-xhold_t holdp_t holdn_t folp_t foln_t vcm hcm hcmb ib_fol1_t ib_fol2_t ben benb vdda vss th
+xhold_t holdp_t holdn_t folp_t foln_t folp_t foln_t vcm hcm hcmb ib_fol1_t ib_fol2_t ben benb vdda vss th
 rdcp sump vdacn 1g noisy=0
 rdcn sumn vdacp 1g noisy=0
 * The CMFB's control node holds only charge, so in DC it drifts to the clamp's leakage level. A
 * servo behind a large inductor sets the level that the switched refresh reaches.
 bservo servo 0 v = v(xcore.vbn) + (v(vdacp) + v(vdacn))/2 - v(vcm)
 lservo servo cmc 1g
-xfilter_t folp_t foln_t outp_t outn_t hcm hcmb ib_flt1_t ib_flt2_t ben benb vdda vss sk
+xfilter_t folp_t foln_t outp_t outn_t outp_t outn_t hcm hcmb ib_flt1_t ib_flt2_t ben benb vdda vss sk
 
 .include spice/scdac.sp
 .include spice/core.sp

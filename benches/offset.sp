@@ -60,8 +60,8 @@ lservo servo cmc 1g ; a short at DC, under a femtoamp of change in the run
 * FOLLOWERS
 ifp bfp vss 10u
 ifn bfn vss 10u
-xfp vcm fp fp bfp vdda vss vdda vss opamp tails=3 fold=2 miller=0.75
-xfn vcm fn fn bfn vdda vss vdda vss opamp tails=3 fold=2 miller=0.75
+xfp vcm fp fp bfp vdda vss vdda vss opamp tails=3 fold=2 miller=0.75 nulling_wn=0.5u nulling_wp=3u nulling_l=0.45u
+xfn vcm fn fn bfn vdda vss vdda vss opamp tails=3 fold=2 miller=0.75 nulling_wn=0.5u nulling_wp=3u nulling_l=0.45u
 
 * FILTER OP-AMPS WITH THE OUTPUT LOAD
 isp bsp vss 10u

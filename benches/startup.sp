@@ -62,8 +62,8 @@ xbias ibias ben benb ib_ota ib_fol1 ib_fol2 ib_flt1 ib_flt2 ib_dly1 ib_dly2 vdda
 rdly1 ib_dly1 vdda 100k
 rdly2 ib_dly2 vdda 100k
 xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota ben benb inp inn inp inn cmc cmc vdda vss core
-xhold holdp holdn folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th
-xfilter folp foln outp outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss sk
+xhold holdp holdn folp foln folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th
+xfilter folp foln outp outn outp outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss sk
 rloadp outp 0 20k
 cloadp outp 0 5p
 rloadn outn 0 20k

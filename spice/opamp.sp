@@ -1,4 +1,4 @@
-.subckt opamp inp inn out ib en enb vdda vss tails=1 fold=1 miller=1 nulling=3 pairs=1
+.subckt opamp inp inn out ib en enb vdda vss tails=1 fold=1 miller=1 pairs=1 nulling_wn=3u nulling_wp=6u nulling_l=1u
 
 * BIAS FROM THE IB SINK
 xmb0 ib ib vdda vdda sg13_hv_pmos w=20u l=4u ; 10 uA reference diode, 0.3 V overdrive for headroom
@@ -51,10 +51,10 @@ xc2 ngate zn cap_cmim w={40u*sqrt(miller)} l={40u*sqrt(miller)} ; 2.4 pF Miller 
 * NULLING GATES
 * Transmission gates set the compensation zero instead of rhigh, because their resistance follows
 * the output devices over the corners, where rhigh spreads by 2.5 to 1 and cost gain margin at ss_cold.
-xrz1 zp vdda out vss sg13_hv_nmos w={nulling*1u} l=1u
-xrz2 zp vss out vdda sg13_hv_pmos w={nulling*2u} l=1u
-xrz3 zn vdda out vss sg13_hv_nmos w={nulling*1u} l=1u
-xrz4 zn vss out vdda sg13_hv_pmos w={nulling*2u} l=1u
+xrz1 zp vdda out vss sg13_hv_nmos w={nulling_wn} l={nulling_l}
+xrz2 zp vss out vdda sg13_hv_pmos w={nulling_wp} l={nulling_l}
+xrz3 zn vdda out vss sg13_hv_nmos w={nulling_wn} l={nulling_l}
+xrz4 zn vss out vdda sg13_hv_pmos w={nulling_wp} l={nulling_l}
 
 * ENABLE
 xme0 ib en vdda vdda sg13_hv_pmos w=1u l=0.4u ; off-state clamp, no speed needed

@@ -29,8 +29,8 @@ xdac
 xcore sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota ben benb inp inn inp inn cmc cmc vdda vss core
 
 * HOLD CAPACITORS AND FOLLOWERS
-xhold holdp holdn folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th
+xhold holdp holdn folp foln folp foln vcm hcm hcmb ib_fol1 ib_fol2 ben benb vdda vss th
 
 * FILTER
-xfilter folp foln outp outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss sk
+xfilter folp foln outp outn outp outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss sk
 .ends recsdac

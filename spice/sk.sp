@@ -1,18 +1,20 @@
-.subckt sk folp foln outp outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss
+.subckt sk folp foln outp outn flt_outp flt_outn hcm hcmb ib_flt1 ib_flt2 ben benb vdda vss
 
 * P SECTION
 xr1p folp midp vss rhigh w=4u l=57.5u ; 20 kOhm, 4 um wide for matching
 xr2p midp inp vss rhigh w=4u l=57.5u ; 20 kOhm, 4 um wide for matching
 xc1p midp outp cap_cmim w=115.4u l=115.4u ; 20 pF feedback, pole pair at 398 kHz
 xc2p inp vss cap_cmim w=115.4u l=115.4u ; 20 pF to ground, Q of 0.5
-xap inp outp outp ib_flt1 ben benb vdda vss opamp pairs=3 miller=1.3 ; three times the pair width for about 0.3 mV offset sigma, and more Miller capacitance for its margin
+* The op-amp outputs are pins of their own, joined to outp and outn by the parent, so that the
+* loops bench can break each section's whole feedback there.
+xap inp outp flt_outp ib_flt1 ben benb vdda vss opamp pairs=3 miller=1.3 ; three times the pair width for about 0.3 mV offset sigma, and more Miller capacitance for its margin
 
 * N SECTION
 xr1n foln midn vss rhigh w=4u l=57.5u ; 20 kOhm, 4 um wide for matching
 xr2n midn inn vss rhigh w=4u l=57.5u ; 20 kOhm, 4 um wide for matching
 xc1n midn outn cap_cmim w=115.4u l=115.4u ; 20 pF feedback, pole pair at 398 kHz
 xc2n inn vss cap_cmim w=115.4u l=115.4u ; 20 pF to ground, Q of 0.5
-xan inn outn outn ib_flt2 ben benb vdda vss opamp pairs=3 miller=1.3 ; matches xap
+xan inn outn flt_outn ib_flt2 ben benb vdda vss opamp pairs=3 miller=1.3 ; matches xap
 
 * POWER-DOWN PULL-DOWNS
 xmdp outp benb vss vss sg13_hv_nmos w=2u l=0.45u ; holds the output at VSS against leakage only
