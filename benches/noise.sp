@@ -1,4 +1,8 @@
 recsdac noise: .noise of the output stages and of the chopped OTA in its transfer phase
+
+* With the followers' short nulling gates the operating point at ff_hot failed by every route that
+* ngspice tries after a direct Newton solve; started by gmin stepping, it converges.
+.option noopiter
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vss vss 0 0

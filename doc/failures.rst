@@ -274,7 +274,10 @@ Bias, level shifters, clock generator and sequencer
   1.98 mV as before. The gates' larger resistance at ss_hot cuts the follower bench's rising slew
   from 38 to 28 V/us. The same runs read pm_filter at 53.1 deg at ff, 3.6 V, -40 C, at the low
   end of the held range, with the old follower and the new alike; the filter op-amps were not
-  changed, and that miss is in signoff/pending.
+  changed, and that miss is in signoff/pending. The first clean-clone CI run with the new gates
+  found no operating point in the noise deck at ff_hot, through every route that ngspice tries after
+  a direct Newton solve. The deck now starts with gmin stepping, as the loops deck does, and reads
+  16.02 uVrms there (``signoff sim`` at the four corners; the other three as in that CI run).
 - **Planted fault no longer applied.** The CI run of the drawn core ended SIGNOFF FAIL because the
   patch of gate_on_p2 still carried core's instance line without the break pins. The patch now
   carries the new line.
