@@ -35,10 +35,10 @@ before the change; doc/failures.rst).
 
 Core is drawn, and every figure of a bench that holds it comes from its capacitance extraction.
 The other blocks are simulated on their schematics. The "after" figures come from one `.ci/run` on
-a clean clone of commit "Pending drops the wake samples and the chain offset, which the centred
-common mode and the new draws meet; failures record the common-mode fix and the cost findings"
-(the CI run below), and the "before" figures from the clean-clone CI run of commit "Core keeps its
-2.5 um sinks, whose 10 um redraw moved the droop; startup deck back at a 0.5 ns cap". Both ran in
+a clean clone of commit "Noise deck starts its operating point with gmin stepping" (the CI run
+below), and the "before" figures from the clean-clone CI run of commit "Pending drops the wake
+samples and the chain offset, which the centred common mode and the new draws meet; failures
+record the common-mode fix and the cost findings". Both ran in
 ngspice 45 at the corners that the locked limits name (tt, ss_cold, ss_hot, ff_hot), and the worst
 corner is given. Rows marked open are in `signoff/pending` with their reason. signoff's table calls
 every row "on the schematic", because the op-amps, bias, DAC units and level shifters are not drawn
@@ -46,23 +46,23 @@ yet.
 
 | Row | Limit | Before | After | Corner (after) | Source | State |
 |---|---|---|---|---|---|---|
-| tone_amplitude | 2.75 to 2.90 Vpp | 2.806 Vpp | 2.805 Vpp | tt | extracted core | met |
+| tone_amplitude | 2.75 to 2.90 Vpp | 2.805 Vpp | 2.806 Vpp | tt | extracted core | met |
 | tone_fit | at most -40 dB | -51.0 dB | -51.0 dB | tt | extracted core | met |
 | fullscale_step | 1.62 to 1.72 V | 1.648 V | 1.648 V | ss_cold | extracted core | met |
-| glitch_deglitched | at most 10 mV | 2.52 mV | 2.84 mV | tt | extracted core | met |
-| glitch_aligned | at least 100 mV | 555 mV | 556 mV | tt | extracted core | met |
-| settle | at most 0.1 % | 0.128 % | 0.124 % | ss_hot | extracted core | open (0.008 % tt, 0.033 % ss_cold, 0.004 % ff_hot) |
-| noise (estimate) | at most 30 uVrms | 16.8 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
-| noise_stretch (estimate) | at most 20 uVrms | 16.8 uVrms | 16.8 uVrms | ss_hot | extracted core | met |
+| glitch_deglitched | at most 10 mV | 2.84 mV | 3.04 mV | tt | extracted core | met |
+| glitch_aligned | at least 100 mV | 556 mV | 541 mV | tt | extracted core | met |
+| settle | at most 0.1 % | 0.124 % | 0.110 % | ss_hot | extracted core | open (0.014 % tt, 0.039 % ss_cold, 0.009 % ff_hot) |
+| noise (estimate) | at most 30 uVrms | 16.8 uVrms | 16.9 uVrms | ss_hot | extracted core | met |
+| noise_stretch (estimate) | at most 20 uVrms | 16.8 uVrms | 16.9 uVrms | ss_hot | extracted core | met |
 | pm_ota | at least 55 deg | 71.1 deg | 71.1 deg | ss_cold | extracted core | met |
-| pm_ota_cm | at least 55 deg | 88.6 deg | 88.8 deg | tt | extracted core | met |
-| pm_follower | at least 55 deg | 60.8 deg | 60.8 deg | ff_hot | schematic | met |
-| pm_filter | at least 55 deg | 67.0 deg | 67.0 deg | ff_hot | schematic | met |
-| wake_time | at most 20 us | 6.50 us | 6.01 us | ff_hot | extracted core | met |
-| wake_excursion | at most 5 mV | 0.048 mV | 0.127 mV | ff_hot | extracted core | met |
-| wake_excursion_mismatch | at most 5 mV | 1.90 mV over four samples | 1.98 mV | tt | extracted core | met (five samples, 0.58 to 1.98 mV) |
-| pd_current | at most 2 uA | 1.16 uA | 1.16 uA | ff_hot | extracted core | met |
-| active_power | at most 16 mW | 15.05 mW | 15.03 mW | tt | extracted core | met |
+| pm_ota_cm | at least 55 deg | 88.8 deg | 88.8 deg | tt | extracted core | met |
+| pm_follower | at least 55 deg | 60.8 deg | 59.5 deg | ff_hot | schematic | met, now read over the held range by two injections |
+| pm_filter | at least 55 deg | 67.0 deg | 63.1 deg | tt | schematic | met, now read over the held range by two injections |
+| wake_time | at most 20 us | 6.01 us | 5.79 us | ff_hot | extracted core | met |
+| wake_excursion | at most 5 mV | 0.127 mV | 0.124 mV | ff_hot | extracted core | met |
+| wake_excursion_mismatch | at most 5 mV | 1.98 mV | 1.97 mV | tt | extracted core | met (five samples, 0.57 to 1.97 mV) |
+| pd_current | at most 2 uA | 1.16 uA | 1.15 uA | ff_hot | extracted core | met |
+| active_power | at most 16 mW | 15.03 mW | 15.03 mW | tt | extracted core | met |
 | model_sndr, model_noise | | | | | | not built |
 | sequencer_bench, sequencer_reset, flow rows | | | | | | not built |
 
@@ -73,37 +73,35 @@ The project's own rows:
 
 | Row | Limit | Before | After | Corner (after) | Source | State |
 |---|---|---|---|---|---|---|
-| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.68 mV | 1.65 mV | tt | extracted core | met (1.52 mV ff_hot, 0.49 mV ss_cold, 0.33 mV ss_hot) |
-| hold_droop_follower (follower bench) | at most 1.7 mV | 1.23 mV | 1.23 mV | tt | schematic | met |
+| hold_droop_mv (step bench, after a 4-code step) | at most 1.7 mV | 1.65 mV | 1.15 mV | tt | extracted core | met (0.72 mV ff_hot, 0.20 mV ss_cold, 0.86 mV ss_hot) |
+| hold_droop_follower (follower bench) | at most 1.7 mV | 1.23 mV | 1.01 mV | tt | schematic | met |
 | startup_time | at most 2.7 us | 2.59 us | 2.59 us | ss_hot | extracted core | met |
 | rewake_time | at most 20 us | 4.43 us | 4.43 us | ss_cold | schematic | met |
 | rewake_excursion | at most 5 mV | 0.002 mV | 0.002 mV | ss_hot | schematic | met |
-| offset_static (3 sigma, 20 samples) | within 3 mV | 0.45 mV | 0.49 mV | tt | extracted core | met |
-| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 3.85 mV | 2.96 mV | tt | extracted core | met, on new draws |
-| offset_follower_p, _n (3 sigma, 20 samples) | within 1.2 mV | 2.11, 2.44 mV | 1.77, 1.99 mV | tt | schematic | open, on new draws |
-| offset_filter_p, _n (3 sigma, 20 samples) | within 1.2 mV | 1.08, 0.88 mV | 0.63, 1.19 mV | tt | schematic | met, on new draws |
+| pm_follower_cold (loops bench at -40 C) | at least 55 deg | | 56.5 deg | ff | schematic | met (60.9 deg tt, 72.5 deg ss) |
+| offset_static (3 sigma, 20 samples) | within 3 mV | 0.49 mV | 0.48 mV | tt | extracted core | met |
+| offset_chain (3 sigma, 20 samples) | within 3.8 mV | 2.96 mV | 2.94 mV | tt | extracted core | met |
+| offset_follower_p, _n (3 sigma, 20 samples) | within 1.2 mV | 1.77, 1.99 mV | 1.77, 1.98 mV | tt | schematic | open |
+| offset_filter_p, _n (3 sigma, 20 samples) | within 1.2 mV | 0.63, 1.19 mV | 0.63, 1.18 mV | tt | schematic | met |
 | clkgen budgets (t_p1, gaps, t_dg, P3 width, chop) | as the plan | all met | all met | all four | schematic | met |
 
-The held common mode now sits on VCM. When P1 fell, the CMFB's control side was kicked down by its
+The held common mode sits on VCM. When P1 falls, the CMFB's control side is kicked down by its
 switches' charge and by about 4 fF of drawn coupling to P1, and because the refresh acts only in P1
-the OTA's output common mode stayed 18 to 31 mV high through transfer and hold. A 2.2 by 1.2 um MIM
-from P1B to the control side cancels the kick, and the follower outputs sit at 1.498 V at tt
-(`signoff sim` of the glitch deck before and after, extracted core). With the common mode centred, every wake sample gives a figure, the
-droop after the 4-code step fell to 1.65 mV at tt, and the deglitched glitch rose to 2.84 mV
-because the hold gates' injection depends on the level they switch at. The capacitor sits on one
-side of core, so the nominal chain at code 15 is no longer exactly symmetric and its wake
-excursion reads up to 0.13 mV.
+that kick would hold the OTA's output common mode 18 to 31 mV high through transfer and hold. A 2.2
+by 1.2 um MIM from P1B to the control side cancels it, and the follower outputs sit at 1.498 V at tt
+(`signoff sim` of the glitch deck, extracted core). The capacitor sits on one side of core, so the
+nominal chain at code 15 is not exactly symmetric and its wake excursion reads up to 0.12 mV.
 
-The new capacitor is a mismatch device of core, and ngspice draws mismatch in netlist order, so
-every op-amp in the offset bench and every wake sample took new draws. The offset rows moved by up
-to 0.9 mV at 3 sigma with no change to the op-amps. offset_chain now reads 2.96 mV and leaves
-`signoff/pending`, offset_filter_n reads 1.19 mV against its 1.2 mV line, and the followers stay
-open. A 20-sample estimate of 3 sigma moves this much with its draws (doc/failures.rst).
+ngspice draws mismatch in netlist order, so a new mismatch device gives the devices after it other
+draws, and a 20-sample estimate of 3 sigma has moved by up to 0.9 mV that way with no change to the
+op-amps (doc/failures.rst). The followers' new nulling gates moved the offset rows by at most
+0.02 mV. The followers' offsets miss their lines and carry most of the chain's offset, and
+offset_filter_n reads 1.18 mV against its 1.2 mV line.
 
 The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
 `core_step` block bench), so the input pair is now twice as wide at the same current, and the input
 chopper switches are 160 um to keep R_on (C_g + C_j) at 0.229 ns. The drawn core alone settles to
-0.059 % at ss_hot, and the followers add the rest of the 0.124 %: near either end of the held range
+0.059 % at ss_hot, and the followers add the rest of the 0.110 %: near either end of the held range
 at 3.0 V only one of their input pairs works. A constant-gm input stage closed the row in
 development runs but started 9 ns too late, so it is not in the op-amp (doc/failures.rst). The step
 comes at the 21st clock, because the chain had not finished starting at ss_hot when the code
@@ -112,12 +110,20 @@ side, so an always-off copy of each gate from the other side's DAC output makes 
 common mode. The droop figure ends each hold where P3 leaves VSS, because P3's own rising edge
 couples into the held node before P3B falls and that step belongs to the next track. After the
 4-code step the followers are still settling when P3 falls, and their input pairs' gate charge
-moves the held node about 1.3 mV in the first 35 ns of the hold, which leaves hold_droop_mv
-0.05 mV inside its line at tt.
+moves the held node early in the hold.
 
 The filter op-amps' input pairs are three times as wide as the followers', with 1.3 times their
-Miller capacitance, which brings their offsets inside the line and keeps their margin at the
-crossings. The followers' offsets still miss their lines and carry most of the chain's offset.
+Miller capacitance, which brings their offsets inside the line. Their margin still falls below
+55 deg with fast transistors at -40 C low in the held range (pm_filter_cold in `signoff/pending`).
+
+The followers' Miller zero is set by short nulling gates, a 0.5/0.45 um NMOS beside a 3/0.45 um
+PMOS, whose resistance stays between 2.0 and 2.7 kOhm over the held range at ff, -40 C. The
+op-amp's default gates, which the filter op-amps keep, fall to about 0.8 kOhm at the low end
+there, where only their NMOS conducts (a development table of the gates' resistance, not
+committed; doc/failures.rst). The loops bench breaks every follower and filter op-amp at
+its output pin and reads it by a voltage and a current injection, with the held level at VCM, at
+code 0 and at code 4 and at their mirror levels, and pm_follower_cold reads the followers at
+-40 C at every corner.
 
 The filter is precharged through the followers. While hold_cm is high each filter resistor is
 bypassed, the followers hold every filter node at VCM, and the joins open in order on slow ramps
@@ -133,12 +139,11 @@ noise row is an estimate: `.noise` of the followers and filter, plus the sampled
 array, C2 and C3 and the OTA's wide-band noise, scaled by 1/128). The chopper moves the OTA's
 in-band noise to 3.072 MHz, so it is not counted in band.
 
-The crossings outside the locked corners are in doc/crossings.rst (`make crossings`), run on the
-schematics after the clock generator's new delays and the filter op-amps' wider pairs went in.
-Every block met its rows there, and a short EN pulse on the whole chain ended in OFF with READY low
-and no P3 pulse. After the data shifters changed, only the clkgen bench was run again at the
-crossings, and it met every row. The other blocks' crossings and the short EN pulse were not run
-again, nor were any crossings after the CMFB coupling capacitor went into core.
+The crossings outside the locked corners are in doc/crossings.rst (`make crossings`, on the
+schematics), run after the followers' nulling gates changed, with ff, 3.0 V, -40 C among them.
+Every row holds there but pm_filter, at 54.96 deg at ff_cold_3v0_bcs and 54.28 deg at fs_cold_bcs,
+and a short EN pulse on the whole chain ended in OFF with READY low and no P3 pulse. The followers
+read at least 56.1 deg, at ff_cold_3v0_bcs.
 
 Not run yet: the Python model, the sequencer's self-checking bench and reset test, and its OpenROAD
 flow. Each is listed in `signoff/pending`.
@@ -153,47 +158,48 @@ folder.
 
 | Figure | Before | After |
 |---|---|---|
-| whole chain, time points a clock, tt | 309 (step), 313 (tone), 294 (wake) | 304 (step), 307 (tone), 289 (wake) |
-| whole chain, s of one core a simulated us, tt | 100 (step), 102 (tone), 93 (wake) | 80 (step), 82 (tone), 71 (wake) |
-| step run, each corner (9.93 us) | 15.3 to 17.4 min | 12.9 to 14.2 min |
-| tone run (tt) | 27.2 min (16 us) | 15.0 min (11 us) |
-| wake run, each of nine (11.4 us) | 16.6 to 18.3 min | 12.2 to 14.2 min |
-| glitch and glitch_aligned runs (3 us, tt) | 4.5 and 4.6 min | 4.9 min each |
-| offset bench, 20 samples | 21.8 min of CPU | 10.9 min of CPU |
-| startup, four corners | 10.0 to 11.3 min each | 3.8 to 4.5 min each |
-| loops, four corners | 3.6 to 6.5 min each | 2.8 to 5.1 min each |
-| longest run | 27.2 min (tone) | 15.0 min (tone) |
-| CI wall time on 8 cores | 62 min (3743 s) | 43.6 min (2613 s) |
-| CPU of `make check` | 398 min | 274 min |
+| whole chain, time points a clock, tt | 304 (step), 307 (tone), 289 (wake) | 304 (step), 307 (tone), 288 (wake) |
+| whole chain, s of one core a simulated us, tt | 80 (step), 82 (tone), 71 (wake) | 155 (step), 153 (tone), 137 (wake) |
+| step run, each corner (9.93 us) | 12.9 to 14.2 min | 24.4 to 26.7 min |
+| tone run (tt, 11 us) | 15.0 min | 28.1 min |
+| wake run, each of nine (11.4 us) | 12.2 to 14.2 min | 22.2 to 26.6 min |
+| glitch and glitch_aligned runs (3 us, tt) | 4.9 min each | 8.3 and 8.0 min |
+| offset bench, 20 samples | 10.9 min of CPU | 25.5 min of CPU |
+| startup, four corners | 3.8 to 4.5 min each | 7.9 to 10.1 min each |
+| loops | four runs, 2.8 to 5.1 min each | eight runs (four corners, and each at -40 C), 5.9 to 7.9 min each |
+| longest run | 15.0 min (tone) | 28.1 min (tone) |
+| CI wall time on 8 cores | 43.6 min (2613 s) | 87.8 min (5269 s) |
+| CPU of `make check` | 274 min | 566 min |
+
+The same time points a clock took about 1.9 times the CPU on this host. The change of the
+followers' nulling gates does not explain it: started together on this host, with one other run
+beside them, the glitch deck at tt took 488 s on the previous revision and 492 s on this one
+(`signoff sim`, extracted core). The loops bench now runs twice as often, for
+pm_follower_cold, and its ss_cold and ss_hot runs at -40 C repeat the ss_cold conditions; its eight
+runs take 56 of the 566 minutes here, against about 16 of the 274 minutes before.
 
 The tone run ends at 11 us, since fits of the same waves ending anywhere from 11 to 16 us agree
 within 0.012 Vpp. The startup deck's ideal phases take 1 ns edges and the deck steps up to 1 ns,
-and the startup and offset decks solve with KLU like the whole-chain decks. The whole-chain runs
-took a fifth less time for the same points on this host, which no deck change explains, so part of
-the gain is the host. In a whole-chain run 86 % of the CPU is the evaluation of its 1,449 PSP
-devices, so the cost of a point follows the device count, and longer steps, other truncation
-bounds and Newton limits either moved the figures or saved nothing (scratch copies of the glitch
-deck at tt, extracted core; doc/failures.rst). Drawing the
-folding sinks with 7.5 um fingers took core from 547 to 393 devices, but it saved only about 4 %
-of a glitch run and moved the droop (`signoff sim` of the glitch and step decks, extracted core),
-so it was not kept.
-
-A second clean-clone run, of commit "README names the runs behind the common-mode figures", gave
-the same figures in 2618 s of wall time and 284 minutes of CPU, with tone again the longest run
-(15.8 minutes).
+and the startup and offset decks solve with KLU like the whole-chain decks. In a whole-chain run
+86 % of the CPU is the evaluation of its 1,449 PSP devices, so the cost of a point follows the
+device count, and longer steps, other truncation bounds and Newton limits either moved the figures
+or saved nothing (scratch copies of the glitch deck at tt, extracted core; doc/failures.rst).
+Drawing the folding sinks with 7.5 um fingers took core from 547 to 393 devices, but it saved only
+about 4 % of a glitch run and moved the droop (`signoff sim` of the glitch and step decks,
+extracted core), so it was not kept.
 
 CI stays over its 30 minute and 240 minute targets, and `ci_time` in `signoff/pending` keeps it
-open. The nine wake runs take 118 of the 274 minutes. They started 8 to 21 minutes into the
-recsdac run, after the benches listed before them in signoff/recsdac.toml, and the planted fault's
-glitch run came after the last of them, so that wake sample set the wall time.
+open. The nine wake runs take 229 of the 566 minutes.
 
 ![Differential output for a 0 dBFS 20 kHz tone](doc/tone.png)
 ![Held output at code 24 with and without the deglitching delay](doc/glitch.png)
 
 Both plots are made by `make plots` from the tone, glitch and glitch_aligned runs at tt of the CI
-run above (extracted core). Without the delay the hold gates follow the return-to-zero output and
-the held value drops by several hundred millivolts in every clock (556 mV); with P3 delayed the
-excursion is 2.8 mV.
+run of commit "Pending drops the wake samples and the chain offset, which the centred common mode
+and the new draws meet; failures record the common-mode fix and the cost findings" (extracted
+core), and were not made again. Without the delay the hold gates follow the return-to-zero output
+and the held value drops by several hundred millivolts in every clock (556 mV in that run, 541 mV
+in the CI run above); with P3 delayed the excursion is 2.8 mV there and 3.0 mV here.
 
 ## Core layout
 
@@ -240,7 +246,7 @@ signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds the streams and the sequencer, and runs the tone bench at the typical corner; about 25 minutes, with no output until the run ends |
-| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; about 62 minutes and 400 minutes of CPU on 8 cores |
+| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; 44 minutes and 274 minutes of CPU on 8 cores in one CI run, 88 and 566 minutes on a slower host |
 | `make plots` | installs matplotlib and remakes every committed PNG from a signoff run's waves (`RUN=build/signoff/recsdac`) |
 | `make layout` | draws core into build/gds/core.gds; `make doc/core.png` remakes its picture |
 | `make crossings` | the block benches at the crossings outside the locked corners and a short EN pulse, recorded in doc/crossings.rst; not part of CI |
