@@ -31,6 +31,15 @@ inverter. The MIM's 10 % over its corners, VDDA and the inverter's trip point ha
 28.1 to 38.6 ns against its 10 ns window (clkgen bench at the corners and crossings, schematic,
 before the change; doc/failures.rst).
 
+The reference pins take these drives, whose values every bench uses:
+
+| Pin | Drive |
+|---|---|
+| VREFP | 2.5 V at every corner, from a 10 Ohm source |
+| VREFN | 0.5 V at every corner, from a 10 Ohm source; Vr = VREFP - VREFN = 2.0 V sets the full scale |
+| VCM | 1.5 V from a 10 Ohm source, fixed at every supply |
+| IBIAS | 10 uA into the macro's NMOS diode, supplied while BIAS_REQ is high and up within 0.5 us of it |
+
 ## Results
 
 Core is drawn, and every figure of a bench that holds it comes from its capacitance extraction.
