@@ -264,8 +264,8 @@ time by one reviewer with no part in it, working cases by hand against the kit's
        P1's edge.
      - ``clkgen_chop`` (one change a clock)
    * - 31
-     - Follower margin 43.7 deg at ff, -40 C, low in the held range, where only the nulling
-       gates' NMOS conducts.
+     - Follower margin 43.7 deg at ff, -40 C, low in the held range (loops bench, schematic),
+       where only the nulling gates' NMOS conducts.
      - moderate
      - Follower nulling gates of 0.5/0.45 um NMOS and 3/0.45 um PMOS.
      - ``pm_follower``, ``pm_follower_cold``

@@ -258,27 +258,30 @@ Bias, level shifters, clock generator and sequencer
   resistor in their place, not committed). The followers' gates are now a 0.5/0.45 um NMOS and a
   3/0.45 um PMOS (``nulling_wn``, ``nulling_wp``, ``nulling_l``), which stay between 2.0 and
   2.7 kOhm over the held range at ff, -40 C; the filter op-amps keep the old gates. Attempts not
-  kept, in development copies of the follower loop: Miller capacitance of 0.85 to 1.0 times the
-  filter op-amp's gave 58 to 60 deg but cut the unity gain at the ends of the held range at ss_hot
-  by 8 to 22 %, where the followers already set most of the settle miss; the old gates scaled by two
-  to four traded phase margin for gain margin, which fell to 4 to 6 dB; longer gates left 2.3 dB of
-  gain margin; 1.5 to 2 times the output stage's quiescent current added only 1.7 to 2.6 deg for its
-  power; a cascoded Miller path into the fold nodes gave a negative gain margin and no operating
-  point at ff, -40 C; and input pairs of 0.7 times the width worsened the followers' offset. With
-  the new gates pm_follower reads 61.8 deg at tt, 72.5 at ss_cold, 71.0 at ss_hot and 59.5 at
-  ff_hot, and pm_follower_cold 60.9 at tt, 72.5 at ss and 56.5 at ff (the same runs). A development
-  sweep of eight levels a side at ff, -40 C, bcs passives, found its least margin, 56.1 deg, at
-  3.0 V and 2.11 V, the bench's code-4 level. Against the previous clean-clone CI run, settle at
-  ss_hot went from 0.124 to 0.110 % and hold_droop_mv at tt from 1.65 to 1.15 mV, and the offset
-  bench reads the followers at 1.77 and 1.98 mV as before (clean-clone CI run of the new gates). The
-  gates' larger resistance at ss_hot cuts the follower bench's rising slew from 38 to 28 V/us
-  (``signoff sim`` of the follower bench). The loops runs at -40 C read pm_filter at 53.1 deg at ff,
-  3.6 V, -40 C, at the low end of the held range, with the old follower and the new alike; the
-  filter op-amps were not changed, and that miss is in signoff/pending. The first clean-clone CI run
-  with the new gates found no operating point in the noise deck at ff_hot, through every route that
-  ngspice tries after a direct Newton solve. The deck now starts with gmin stepping, as the loops
-  deck does, and reads 16.02 uVrms there (``signoff sim`` at the four corners; the other three as in
-  that CI run).
+  kept, in development copies of the follower loop (``signoff sim``, schematics): Miller capacitance
+  of 0.85 to 1.0 times the filter op-amp's gave 58 to 60 deg but cut the unity gain at the ends of
+  the held range at ss_hot by 8 to 22 %, where the followers already set most of the settle miss;
+  the old gates scaled by two to four traded phase margin for gain margin, which fell to 4 to 6 dB;
+  longer gates left 2.3 dB of gain margin; 1.5 to 2 times the output stage's quiescent current added
+  only 1.7 to 2.6 deg for its power; a cascoded Miller path into the fold nodes gave a negative gain
+  margin and no operating point at ff, -40 C; and input pairs of 0.7 times the width worsened the
+  followers' offset. With the new gates pm_follower reads 61.8 deg at tt, 72.5 at ss_cold, 71.0 at
+  ss_hot and 59.5 at ff_hot, and pm_follower_cold 60.9 at tt, 72.5 at ss and 56.5 at ff (the same
+  runs). A development sweep of eight levels a side at ff, -40 C, bcs passives (``signoff sim`` of a
+  deck not committed, schematics), found its least margin, 56.1 deg, at 3.0 V and 2.11 V, the
+  bench's code-4 level. Against the previous clean-clone CI run, settle at ss_hot went from 0.124 to
+  0.110 % and hold_droop_mv at tt from 1.65 to 1.15 mV, and the offset bench reads the followers at
+  1.77 and 1.98 mV as before (clean-clone CI run of the new gates; step deck on the extracted core,
+  offset bench on schematic op-amps). The gates' larger resistance at ss_hot cuts the follower
+  bench's rising slew from 38 to 28 V/us (``signoff sim`` of the follower bench). The loops runs at
+  -40 C read pm_filter at 53.1 deg at ff, 3.6 V, -40 C, at the low end of the held range, with the
+  old follower and the new alike; the filter op-amps were not changed, and that miss is in
+  signoff/pending. The first clean-clone CI run with the new gates found no operating point in the
+  noise deck at ff_hot, through every route that ngspice tries after a direct Newton solve. The deck
+  now starts with gmin stepping, as the loops deck does, and reads 16.02 uVrms there (``signoff
+  sim`` at the four corners; the other three as in that CI run). The loops deck with the op-amp
+  copies had stalled for over 20 minutes in its first direct Newton solve at ss_cold (``signoff
+  sim``), and it starts with gmin stepping too.
 - **Planted fault no longer applied.** The CI run of the drawn core ended SIGNOFF FAIL because the
   patch of gate_on_p2 still carried core's instance line without the break pins. The patch now
   carries the new line.

@@ -104,7 +104,7 @@ nominal chain at code 15 is not exactly symmetric and its wake excursion reads u
 ngspice draws mismatch in netlist order, so a new mismatch device gives the devices after it other
 draws, and a 20-sample estimate of 3 sigma has moved by up to 0.9 mV that way with no change to the
 op-amps (doc/failures.rst). The followers' new nulling gates moved the offset rows by at most
-0.02 mV. The followers' offsets miss their lines and carry most of the chain's offset, and
+0.02 mV (offset bench, the two CI runs named above). The followers' offsets miss their lines and carry most of the chain's offset, and
 offset_filter_n reads 1.18 mV against its 1.2 mV line.
 
 The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
