@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -6,6 +7,8 @@ sys.path[0:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 
 import pya
 import sg13g2_pycell_lib  # registers the SG13_dev library
+
+import ties
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
 PORTS = ("sump sumn vdacp vdacn holdp holdn vcm p1 p1b p2 p2b p3 p3b ch chb ib_ota ben benb "
@@ -25,6 +28,7 @@ STRAP = 0.4
 SLOT_MIN = 3.2
 GAP = 1.2
 TAP_EVERY = 16.0
+FOOT = 1.6          # a foot tie's Activ starts this far below its row, clear of the source bar's metal1
 TRACK_PITCH = 0.8
 TRUNK_PITCH = 1.0
 
@@ -81,7 +85,7 @@ def span(found):
 
 class Mos:
     def __init__(self, kind, source, gate, drain, w, l, ng):
-        self.nets = (source, gate, drain)
+        self.kind, self.nets = kind, (source, gate, drain)
         self.cell = pcell("pmosHV" if kind == "p" else "nmosHV", w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         active = max(boxes(self.cell, (1, 0)), key=lambda box: box.area())
         self.width, self.height = active.width() / 1000, active.height() / 1000
@@ -138,6 +142,18 @@ class Tap:
         top.insert(pya.CellInstArray(self.cell.cell_index(), pya.Trans(nm(x + 0.5), nm(y))))
         via("via1", x + 1.0, y + self.height / 2, below="metal1", above="metal2")
         return [(self.nets[0], x + 1.0, y + self.height / 2)]
+
+
+def foot_tie(left, right, y):
+    """A substrate tie along the foot of an NMOS longer than the tie pitch, from the middle of the
+    tie column on its left to the middle of the one on its right. Its metal1 climbs each column to
+    join that column's tie, which carries the row's strap to vss. The kit's LU.b asks every part of
+    N+Activ outside NWell to lie within 20 um of a substrate tie, and the middle of a 40 um device
+    between two columns does not."""
+    cell = pcell("ptap1", w=f"{right - left:g}u", l="0.6u")
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(left), nm(y - FOOT))))
+    for column in (left, right):
+        rect("metal1", column - 0.42, y - FOOT + 0.17, column + 0.42, y + 0.3)
 
 
 class Capacitor:
@@ -339,17 +355,27 @@ for row in reversed(ROWS):
     x = -centre.slot / 2
     found = centre.draw(x, y, False)
     spans = [(x, x + centre.slot)]
+    columns, long = [x + 1.0], []
+    placed = []
     x -= GAP
     for item in with_taps(row["left"], kind, well, height):
         x -= item.slot
         found += item.draw(x, y, False)
-        (plates if isinstance(item, Capacitor) else spans).append((x, x + item.slot))
+        placed.append((item, x))
         x -= GAP
     x = centre.slot / 2 + GAP
     for item in with_taps(row["right"], kind, well, height):
         found += item.draw(x, y, True)
-        (plates if isinstance(item, Capacitor) else spans).append((x, x + item.slot))
+        placed.append((item, x))
         x += item.slot + GAP
+    for item, x in placed:
+        (plates if isinstance(item, Capacitor) else spans).append((x, x + item.slot))
+        if isinstance(item, Tap):
+            columns.append(x + 1.0)
+        elif isinstance(item, Mos) and item.kind == "n" and item.width > TAP_EVERY:
+            long.append((x, x + item.slot))
+    for x0, x1 in long:
+        foot_tie(max(c for c in columns if c < x0), min(c for c in columns if c > x1), y)
     extents.append((min(s[0] for s in spans), max(s[1] for s in spans)))
     if kind == "p":
         wells.append((well, extents[-1][0] - 1.0, y - 2.0, extents[-1][1] + 1.0, y + height + 1.6))
@@ -426,7 +452,19 @@ for port in PORTS:
     track = min(track for other, track in tracks if other == port)
     top.shapes(LAYER["label4"]).insert(pya.Text(port, pya.Trans(nm(tracks[port, track][0]), nm(track))))
 
+# LATCH-UP
+# The kit's DRC deck passes an N+ region that has any part within LU.b's reach of a substrate tie,
+# so the script measures the farthest part itself and writes no layout that misses the rule.
+RULES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                     "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+with open(RULES) as rules:
+    LU_B = json.load(rules)["drc_rules"]["LU_b"]
+far = ties.far_from_tie(layout, top)
+if far > LU_B:
+    sys.exit(f"core: a part of N+Activ outside NWell lies {far:.2f} um from a substrate tie, over LU.b's {LU_B:g} um")
+
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)
 size = top.dbbox()
-print(f"core {size.width():.1f} x {size.height():.1f} um, {size.width() * size.height():.0f} um2")
+print(f"core {size.width():.1f} x {size.height():.1f} um, {size.width() * size.height():.0f} um2, "
+      f"N+Activ within {far:.2f} um of a substrate tie")

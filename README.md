@@ -215,7 +215,7 @@ in the CI run above); with P3 delayed the excursion is 2.8 mV there and 3.0 mV h
 Core holds the OTA, the CMFB, both choppers and the two hold gates. layout/core.py, a short
 klayout.db script, places IHP's PCells one at a time in rows and wires each terminal through a
 metal3 strap to a metal4 track in the channel above its row. Nets that span rows get a metal5 trunk
-each. `make layout` writes build/gds/core.gds in about a second. The left half of every row is
+each. `make layout` writes build/gds/core.gds in about three seconds. The left half of every row is
 mirrored onto the right with the p and n nets swapped, and each differential net's trunk sits at
 the mirror place of its partner's.
 
@@ -228,6 +228,13 @@ the mirror place of its partner's.
   core in a `signoff run signoff/core.toml --only drc,lvs,pex`).
 - The folding sinks keep the 2.5 um fingers of their reference in a row of their own. Other
   devices have fingers of 40 to 75 um, because Magic writes one device for each finger.
+- Each row has tie columns on the axis, at its ends and between devices wherever the devices since
+  the last column would pass 16 um. An NMOS longer than that (the folding and common-mode sinks)
+  stands on a substrate tie along its foot, joined to the columns at its two ends. The kit's LU.b
+  asks every part of N+Activ outside NWell to lie within 20 um of a substrate tie, and its KLayout
+  deck flags an N+ region only when no part of it does, so layout/ties.py measures the farthest
+  part itself and `make layout` writes no layout over the kit's 20 um. It reads 9.27 um on the
+  drawn core (`make layout`).
 - The CMFB sense net and the hold nets have empty tracks and trunk slots beside them. A 2.2 by
   1.2 um MIM from P1B, at the end of the left NMOS switch row, cancels the kick that P1's fall
   gives the sense net.
@@ -268,7 +275,7 @@ signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `recsdac.sp` the analog top |
 | `rtl/` | the wake-up sequencer and its build |
-| `layout/` | the core's layout script and the script that draws its picture |
+| `layout/` | the core's layout script, its measurement of the distance to substrate ties, and the script that draws its picture |
 | `benches/` | ngspice decks of the specification's rows, and the measurements they call |
 | `model/` | the modulator that writes the bench streams |
 | `signoff/` | the configurations (recsdac, and core of kind analog), the locked limits and the open items |
