@@ -78,6 +78,13 @@ yet.
 signoff/core.toml holds pm_ota on the drawn core by itself: 71.1 deg at ss_cold (SIGNOFF PASS, with
 DRC, LVS, the extraction and the layout fault).
 
+A later clean-clone CI run, of commit "Long NMOS stand on a substrate tie along their foot, and the
+layout script measures each part's distance to a tie", read the figures of the table above and of
+the project's own rows below to the digits given, except settle (0.113 % at ss_hot, open; 0.013 %
+tt), wake_time (5.77 us at ff_hot), offset_filter_n (1.19 mV) and hold_droop_mv at ss_cold (0.22
+mV). It took 50.3 minutes of wall time and 328.5 minutes of CPU on that session's host, and
+core.toml ended SIGNOFF PASS there as well.
+
 The project's own rows:
 
 | Row | Limit | Before | After | Corner (after) | Source | State |
@@ -105,7 +112,7 @@ ngspice draws mismatch in netlist order, so a new mismatch device gives the devi
 draws, and a 20-sample estimate of 3 sigma has moved by up to 0.9 mV that way with no change to the
 op-amps (doc/failures.rst). The followers' new nulling gates moved the offset rows by at most
 0.02 mV (offset bench, the two CI runs named above). The followers' offsets miss their lines and carry most of the chain's offset, and
-offset_filter_n reads 1.18 mV against its 1.2 mV line.
+offset_filter_n reads 1.18 to 1.19 mV against its 1.2 mV line (the CI runs named above).
 
 The drawn core first settled worse than its schematic (0.113 % against 0.090 % at ss_hot in the
 `core_step` block bench), so the input pair is now twice as wide at the same current, and the input
@@ -262,7 +269,7 @@ signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, builds the streams and the sequencer, and runs the tone bench at the typical corner; about 25 minutes, with no output until the run ends |
-| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; 44 minutes and 274 minutes of CPU on 8 cores in one CI run, 88 and 566 minutes on a slower host |
+| `make check` | the tests: pytest on the model and the measurements, then `signoff run` on each configuration in `signoff/`; 44 minutes and 274 minutes of CPU on 8 cores in one CI run, 88 and 566 minutes on a slower host, 50 and 329 minutes in the latest |
 | `make plots` | installs matplotlib and remakes every committed PNG from a signoff run's waves (`RUN=build/signoff/recsdac`) |
 | `make layout` | draws core into build/gds/core.gds; `make doc/core.png` remakes its picture |
 | `make crossings` | the block benches at the crossings outside the locked corners and a short EN pulse, recorded in doc/crossings.rst; not part of CI |
