@@ -271,8 +271,8 @@ time by one reviewer with no part in it, working cases by hand against the kit's
      - ``pm_follower``, ``pm_follower_cold``
    * - 32
      - The common-mode and folding sinks, 41.7 and 124.5 um long with substrate ties at their ends
-       only, leave their middles up to 28.1 um from a tie against LU.b's 20 um; the kit's deck
-       passes them, because part of each region lies within reach.
+       only, leave their middles up to 28.1 um from a tie against LU.b's 20 um (layout/ties.py on
+       the drawn core); the kit's deck passes them, because part of each region lies within reach.
      - moderate
      - A substrate tie along the foot of each NMOS longer than the tie pitch, joined to the tie
        columns at its ends.

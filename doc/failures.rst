@@ -300,10 +300,10 @@ Core layout
   lay more than 20 um from a tie. A tie sits on the axis as well.
 - **LU.b at the long NMOS** (6 places, read by the distance of each part). The common-mode sinks
   (41.7 um) and the folding sinks (124.5 um) had substrate ties only at their two ends, so parts of
-  them lay up to 28.1 um from a tie (layout/ties.py). The kit's KLayout deck passes an N+ region
-  with any part within 20 um, so the core's DRC showed none. Each NMOS longer than the tie pitch
-  now stands on a tie along its foot, which puts every part within 9.27 um, and ``make layout``
-  measures it.
+  them lay up to 28.1 um from a tie (layout/ties.py on the drawn core before the fix). The kit's
+  KLayout deck passes an N+ region with any part within 20 um, so the core's DRC showed none. Each
+  NMOS longer than the tie pitch now stands on a tie along its foot, which puts every part within
+  9.27 um (``make layout``, drawn core), and ``make layout`` stops above 20 um.
 - **pm_ota not counted on the drawn core.** The loops deck held the op-amps and DAC units, which
   core's configuration does not draw. The deck now brings their schematics itself.
 - **20 um fingers made 549 extracted devices.** Magic writes one device for each finger, so the

@@ -355,8 +355,7 @@ for row in reversed(ROWS):
     x = -centre.slot / 2
     found = centre.draw(x, y, False)
     spans = [(x, x + centre.slot)]
-    columns, long = [x + 1.0], []
-    placed = []
+    columns, long, placed = [x + 1.0], [], []
     x -= GAP
     for item in with_taps(row["left"], kind, well, height):
         x -= item.slot

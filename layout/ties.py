@@ -5,9 +5,11 @@ P-well. Its KLayout deck flags an N+ region only when no part of it comes that c
 device with ties at its two ends passes there while its middle is too far. far_from_tie() gives the
 farthest part's distance, by the kit's derivations of the layers:
 
-    pwell  = chip - PWell:block - NWell
+    pwell   = chip - PWell:block - NWell
     n_activ = Activ - pSD - nSD:block, inside pwell
-    tie    = Activ and pSD, inside pwell
+    tie     = Activ and pSD, inside pwell
+
+The kit's pwell also leaves out a 1 nm ring at the edge of DigiSub, which is not read here.
 
 The distance is the least radius r for which the tie, grown by a disc of radius r, covers every
 n_activ. The disc is a 128-gon on that radius, which lies inside the circle, so the figure is never
@@ -18,7 +20,7 @@ import sys
 
 import klayout.db as db
 
-ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 0), (31, 0), (46, 0)
+ACTIV, PSD, NSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 0), (7, 21), (31, 0), (46, 21)
 SIDES = 128
 RESOLUTION = 0.005  # um, the bisection stops this close to the figure
 

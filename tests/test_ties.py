@@ -82,3 +82,17 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled.write_bytes(b"not a stream file")
     with pytest.raises(RuntimeError):
         ties.main(str(garbled))
+
+
+def test_drawn_nsd_is_n_activ_and_blocked_nsd_is_not():
+    far = n_activ(30, 0, 31, 1)
+    layout, cell = drawn(*tie(0, 0, 1, 1), *far, (ties.NSD, 29.9, -0.1, 31.1, 1.1))
+    assert ties.far_from_tie(layout, cell) == pytest.approx(30.0, abs=0.01)
+    layout, cell = drawn(*tie(0, 0, 1, 1), *n_activ(3, 0, 4, 1), *far, (ties.NSD_BLOCK, 29.9, -0.1, 31.1, 1.1))
+    assert ties.far_from_tie(layout, cell) == pytest.approx(3.0, abs=0.01)
+
+
+def test_pwell_block_holds_no_device_and_no_tie():
+    layout, cell = drawn(*tie(0, 0, 1, 1), *n_activ(3, 0, 4, 1), *n_activ(50, 0, 51, 1),
+                         (ties.PWELL_BLOCK, 49, -1, 52, 2))
+    assert ties.far_from_tie(layout, cell) == pytest.approx(3.0, abs=0.01)

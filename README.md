@@ -80,10 +80,11 @@ DRC, LVS, the extraction and the layout fault).
 
 A later clean-clone CI run, of commit "Long NMOS stand on a substrate tie along their foot, and the
 layout script measures each part's distance to a tie", read the figures of the table above and of
-the project's own rows below to the digits given, except settle (0.113 % at ss_hot, open; 0.013 %
-tt), wake_time (5.77 us at ff_hot), offset_filter_n (1.19 mV) and hold_droop_mv at ss_cold (0.22
-mV). It took 50.3 minutes of wall time and 328.5 minutes of CPU on that session's host, and
-core.toml ended SIGNOFF PASS there as well.
+the project's own rows below to the digits given, from the same sources (extracted core where a
+bench holds core, schematics elsewhere), except settle (0.113 % at ss_hot, open; 0.013 % tt),
+wake_time (5.77 us at ff_hot), offset_filter_n (1.19 mV) and hold_droop_mv at ss_cold (0.22 mV). It
+took 50.3 minutes of wall time and 328.5 minutes of CPU on that session's host, and core.toml ended
+SIGNOFF PASS there as well.
 
 The project's own rows:
 
